@@ -1,0 +1,51 @@
+*==============================================================================
+* biquad.sp  boost biquad equalizer, top level
+*==============================================================================
+* H = (A*w0^2 - K*s^2) / (s^2 + s*w0 + w0^2), w0 = gm/C, boost 20*log10(1 + K/A).
+
+.include ota11.sp
+.include ota22.sp
+.include ota_boost.sp
+
+.subckt biquad inp inn outp outn b0 b1 b2 itune iref vdd vss
+xcore  inp inn outp outn b0 b1 b2 itune iref vdd vss
++      v1p v1n v1p v1n v2p v2n v2p v2n vop von vop von  biquad_core
+.ends biquad
+
+* The common-mode sense inputs are ports of the core, so that a testbench can
+* open each common-mode loop at its sense input with the operating point kept.
+.subckt biquad_core inp inn outp outn b0 b1 b2 itune iref vdd vss
++      v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son
+* bias and code
+xbias  itune iref vtn vpb vcm vnb hold vdd vss  bias
+xcode  b0 b1 b2 t0 t1 t2 c0 c1 c2 vnb vdd vss  code_in
+
+* first integrator, V1
+xo11   inp inn vop von v1p v1n ctl1 vtn vpb hold vdd vss  ota11
+xcm1   s1p s1n vcm ctl1 vtn vdd vss  cmfb
+xc1p   v1p vss  cap_cmim w=23.4u l=23.4u     $ 0.83 pF + node parasitics = gm/w0
+xc1n   v1n vss  cap_cmim w=23.4u l=23.4u
+
+* second integrator, V2
+xo22   v1p v1n vop von v2p v2n ctl2 vtn vpb hold vdd vss  ota22
+xcm2   s2p s2n vcm ctl2 vtn vdd vss  cmfb
+
+* output node, VO
+xo34   v2p v2n vop von sop son vcm vtn vpb hold vdd vss  ota34_core
+xbst   inp inn vop von t0 t1 t2 c0 c1 c2 vcm vtn vss  ota_boost
+
+* output buffer and clamp
+xbuf   vop von outp outn vcm vnb vdd vss  buffer
+
+* estimated wire loads
+xwip   inp  vss  cparasitic c=30f            $ input routing to OTA11 and DAC
+xwin   inn  vss  cparasitic c=30f
+xw1p   v1p  vss  cparasitic c=15f
+xw1n   v1n  vss  cparasitic c=15f
+xw2p   v2p  vss  cparasitic c=15f
+xw2n   v2n  vss  cparasitic c=15f
+xwop   vop  vss  cparasitic c=25f            $ VO spans OTA34, DAC, OTA11, OTA22, buffer
+xwon   von  vss  cparasitic c=25f
+xwvt   vtn  vss  cparasitic c=50f
+xwvp   vpb  vdd  cparasitic c=50f
+.ends biquad_core

@@ -1,0 +1,28 @@
+*==============================================================================
+* cmfb.sp  differential-pair common-mode feedback
+*==============================================================================
+* Each node side is compared with vcm by its own degenerated pair. The vcm-side
+* collectors feed the diode on ctl, which the controlled PMOS loads mirror, so a
+* rising common mode lowers the load current.
+
+.subckt cmfb sp sn vcm ctl vtn vdd vss
+* sense pairs
+xq1   x  sp  e1 vss  npn13G2
+xq2   ctl vcm e2 vss npn13G2
+xq3   x  sn  e3 vss  npn13G2
+xq4   ctl vcm e4 vss npn13G2
+xr1   e1 t1 vss  rppd w=1u l=11.4u          $ 3 kOhm sets loop gain and range
+xr2   e2 t1 vss  rppd w=1u l=11.4u
+xr3   e3 t2 vss  rppd w=1u l=11.4u
+xr4   e4 t2 vss  rppd w=1u l=11.4u
+xmt1  t1 vtn vss vss  sg13_hv_nmos w=20u l=1u ng=4
++     as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ Iu/2, tracks the node currents
+xmt2  t2 vtn vss vss  sg13_hv_nmos w=20u l=1u ng=4
++     as=5.3p ad=3.8p ps=32.12u pd=21.52u
+
+* diodes
+xmd   ctl ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
++     as=4.4p ad=4.4p ps=26.2u pd=26.2u     $ 5 load units at Iu/2
+xmx   x x vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
++     as=4.4p ad=4.4p ps=26.2u pd=26.2u     $ same level, keeps xq1 VCE low
+.ends cmfb

@@ -1,0 +1,20 @@
+*==============================================================================
+* unit_input.sp  input-type pair, twice the unit degeneration
+*==============================================================================
+* gm = 1/(2R + re) = 0.6 gm_u at u = 2; the DC gain A is a count of these.
+
+.subckt unit_input ip in cp cn vtn vss
+* pair
+xq1   cp ip e1 vss  npn13G2                 $ same device and current as unit_pair
+xq2   cn in e2 vss  npn13G2
+
+* degeneration
+xr1a  e1 m1 vss     rppd w=1u l=3.75u       $ 2R as two unit resistors, ratio by count
+xr1b  m1 tail vss   rppd w=1u l=3.75u
+xr2a  e2 m2 vss     rppd w=1u l=3.75u
+xr2b  m2 tail vss   rppd w=1u l=3.75u
+
+* tail
+xmt   tail vtn vss vss  sg13_hv_nmos w=40u l=1u ng=8
++     as=9.1p ad=7.6p ps=53.64u pd=43.04u   $ Iu, same unit as unit_pair
+.ends unit_input

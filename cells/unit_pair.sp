@@ -1,0 +1,19 @@
+*==============================================================================
+* unit_pair.sp  degenerated npn13G2 replica pair
+*==============================================================================
+* One gm unit. Ie = Iu/2 = 50 uA at itune = 50 uA, re = 517 Ohm, R = 2*re (u0 = 2),
+* so gm_u = 1/(R + re) = 0.645 mS. Every OTA ratio is a count of these units.
+
+.subckt unit_pair ip in cp cn vtn vss
+* pair
+xq1   cp ip e1 vss  npn13G2                 $ smallest emitter, Ie 50 uA keeps ft high
+xq2   cn in e2 vss  npn13G2
+
+* degeneration
+xr1   e1 tail vss   rppd w=1u l=3.75u       $ 1.03 kOhm = 2*re at tt, lowest TC poly
+xr2   e2 tail vss   rppd w=1u l=3.75u
+
+* tail
+xmt   tail vtn vss vss  sg13_hv_nmos w=40u l=1u ng=8
++     as=9.1p ad=7.6p ps=53.64u pd=43.04u   $ Iu = 2*itune, saturated down to 0.3 V VDS
+.ends unit_pair

@@ -1,0 +1,74 @@
+=============================
+Boost biquad: design notes
+=============================
+
+Each failure met while the design was built is kept here with its cause and
+its fix. Figures are from schematic simulations at the named corner.
+
+1. Operating point
+==================
+
+1.1 No operating point without hints
+------------------------------------
+The first whole-core run found no operating point. Every signal node is a
+high-impedance node held only by its common-mode loop, so Newton iteration
+from zero lands on both loops saturated. The fixture now gives nodesets for
+V1, V2, VO and the three control nodes near their working levels.
+
+1.2 VO common mode at 1.70 V
+----------------------------
+The VO loads were first sized for 19 Iu, counting the signal and the null pair
+of each boost segment. A segment has one tail for both, so the DAC adds 3.5 Iu
+and VO carries 15.5 Iu per side. The fixed loads overran the node and its
+common-mode loop ran out of range. The VO loads were resized to 62 fixed and
+16 controlled load units.
+
+2. Transfer function
+====================
+
+2.1 Peaking of 3 dB at code 0
+-----------------------------
+With the damping group of OTA22 at gm/2 the code-0 response peaked by 3.0 dB
+(Q near 1.41, typical corner). The VO node carries the loads, collectors and
+bases of 15.5 units and its pole lies near 1.75 GHz, 13 degrees of lag at f0,
+which the loop turns into Q enhancement. The damping group was raised to
+1.25 gm/2 with a half-current unit (``unit_half``), whose gm is exactly half a
+unit at every corner. The residual peaking is about 0.5 dB.
+
+2.2 Boost steps too small, then too large
+-----------------------------------------
+With the LSB at 4.3 R and half current the code-7 boost over code 0 was
+12.1 dB, against 12.67 dB of the transfer function, because the VO pole and
+the pair phase also act on the injected current. The LSB degeneration went to
+3.7 R (13.0 dB) and then to 3.8 R, which keeps every step within 0.3 dB of its
+neighbours' error.
+
+2.3 Tune current at the end of its range at slow_hot
+-----------------------------------------------------
+With C1 = C2 = 0.88 pF the trim needed 58.7 uA at typical and ran into the
+200 uA end at slow_hot, leaving f0 3.1 % low. Because gm = 1/(R + re)
+saturates towards 1/R, the high corner gains little from more current. C1 and
+C2 went to 0.83 pF, so the typical trim sits near 48 uA and slow_hot near
+137 uA.
+
+3. Code change
+==============
+
+3.1 VO common mode step of 185 mV
+---------------------------------
+With both steering gates switched at the same instant, VO's common mode jumped
+by 185 mV on a 0 to 7 step. The emitter node of an off pair floats up to about
+0.9 V, so its switch needs a gate near 1.6 V to conduct, while the other switch
+stops near 1.3 V. For a moment both are off, the tail collapses and then
+charges VO. Slowing both gates alike with a gate resistor cut the step only to
+44 mV. The cure is make-before-break: each steering gate rises fast and falls
+slowly, so that the switches overlap.
+
+4. Testbenches
+==============
+
+4.1 Common-mode loops opened together
+-------------------------------------
+With all three loops opened at once the V1 loop gain rose from -0.3 dB at
+10 kHz to +19 dB at 1 MHz, because the other two open loops coupled back into
+V1. The bench now opens one loop at a time and keeps the others closed.

@@ -1,0 +1,104 @@
+==============================
+Boost biquad: design review
+==============================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification and its limits, with one small
+large-signal model of the degenerated pairs. A second review of the plan later
+worked two more cases by hand. Every finding with a failing case is listed in
+the next table, with the fix taken and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - THD at fast_cold, code 7, 200 mVppd at 50 MHz. u falls to 1.2 and with
+       A = 0.55 the internal nodes reach 70 to 86 mV peak, about -26 dBc.
+     - serious
+     - DC gain set by unit count. The plan took A = 0.3. The design goes to
+       A = 0.15 (one input-type unit against four feedback units), see S1.
+     - ``thd`` at every corner (row ``thd``)
+   * - R2
+     - 200 mVppd at 400 MHz, code 7: VO must exceed what OTA4 can carry, VO runs
+       towards a rail and VCE reaches about 2 V.
+     - serious
+     - A clamp on each VO side in the buffer cell. With A = 0.15 the VO swing
+       at full scale stays inside the linear range of the VO pairs (S1).
+     - ``vce`` scenario ``hf400``, ``overload`` (row ``gain_after_overload``)
+   * - R3
+     - A code change with signal flowing dumps up to 1 mA per side into VO
+       while a segment and its compensation switch apart.
+     - serious
+     - Code receiver in the vdd domain (``code_in``). Every segment's current
+       always flows, steered from one edge between its signal pair and an
+       identical null pair on VO.
+     - ``code_step`` at every corner (row ``code_step_common_mode``),
+       ``vce`` scenario ``code_step``
+   * - R4
+     - Tail headroom at slow_hot with u0 = 2.5: 0.11 to 0.16 V.
+     - serious
+     - u0 = 2 (R = 2 re at the nominal tune current), VCM = 1.45 V, wide tails.
+     - ``ac`` prints the smallest tail VDS (row ``tail_headroom``, at least 0.2 V)
+   * - R5
+     - Buffer cascode at slow_cold: with its body at vss the cascode cannot lift
+       the follower collector, and a gate at vdd gives VCE 1.55 V at fast_cold.
+     - serious
+     - Cascode gate from a ground-referenced level made in the buffer cell,
+       body at vss.
+     - ``vce`` at every corner; buffer operating point in the block check
+   * - M1
+     - Tuning table row u0 = 3 needs 4.2 times the nominal tune current.
+     - minor
+     - u0 = 2 kept; table corrected.
+     - ``ac`` trim at every corner
+   * - M2
+     - Internal node levels held only near 50 MHz.
+     - minor
+     - Levels stated at 50 MHz; 400 MHz handled by S1 and R2.
+     - ``overload``
+   * - M3
+     - LSB of 3.3/7 input units is no small integer ratio.
+     - minor
+     - The LSB is a half-current pair with 3.8 R, whose gm over the input unit
+       stays within 1 % for u from 1.2 to 6.9.
+     - ``ac`` (rows ``boost_steps``, ``boost_steps_typical``)
+   * - M4
+     - Planted faults named the wrong guards.
+     - minor
+     - The crossed LSB segment is guarded by ``boost_monotonic``.
+     - ``[[fault]]`` ``tests/faults/crossed_lsb.patch``
+   * - M5
+     - Eye channel poles at 416 MHz give 10.26 dB at 625 MHz.
+     - minor
+     - Poles at 425 MHz.
+     - model, not built yet
+   * - M6
+     - During power-up the buffer VCE may reach 1.75 V before CMFB3 settles.
+     - minor
+     - ``vce`` scans the supply ramp.
+     - ``vce`` scenario ``ramp``
+   * - S1
+     - Fast_cold, code 7, 200 mVppd at 400 MHz with A = 0.3: the VO pairs limit
+       at 96 mV, VO runs into its clamp and stays there down to about 30 mV of
+       input. The small-signal rows and ``vce`` do not see it.
+     - serious
+     - A and K halved together (A = 0.15, K = 0.5 at code 7) and node scaling
+       gm3 = 2 gm, gm2 = gm/2, so VO stays about 65 mV peak at full scale.
+     - ``overload`` at every corner (row ``gain_after_overload``)
+   * - S2
+     - vdd arrives before itune and iref: nothing pulls V1, V2 or VO down, and
+       when itune arrives OTA11's input pair sees about 2 V of VCE.
+     - serious
+     - Weak NMOS pull-downs on V1, V2 and VO, held on by ``hold`` until both
+       bias currents flow.
+     - ``vce`` scenarios ``late_bias``, ``itune_first``, ``iref_first``;
+       ``startup`` with both orders
