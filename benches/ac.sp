@@ -45,7 +45,7 @@ end
 
 * tail headroom at code 7
 op
-foreach tail xo11.xa1.tail xo11.xb1.tail xo11.xb2.tail xo11.xb3.tail xo11.xb4.tail xo22.xa1.tail xo22.xa2.tail xo22.xb1.tail xo22.xb2.tail xo22.xb3.tail xo34.x31.tail xo34.x32.tail xo34.x33.tail xo34.x34.tail xo34.x35.tail xo34.x36.tail xo34.x37.tail xo34.x38.tail xo34.x41.tail xo34.x42.tail xo34.x43.tail xo34.x44.tail xbst.xs0.tail xbst.xs1a.tail xbst.xs1b.tail xbst.xs2a.tail xbst.xs2b.tail xbst.xs2c.tail xbst.xs2d.tail xcm1.t1 xcm1.t2 xcm2.t1 xcm2.t2 xo34.xcm.t1 xo34.xcm.t2
+foreach tail xo11.xa1.tail xo11.xb1.tail xo11.xb2.tail xo11.xb3.tail xo11.xb4.tail xo22.xa1.tail xo22.xa2.tail xo22.xb1.tail xo22.xb2.tail xo22.xb3.tail xo22.xb4.tail xo34.x31.tail xo34.x32.tail xo34.x33.tail xo34.x34.tail xo34.x35.tail xo34.x36.tail xo34.x37.tail xo34.x38.tail xo34.x41.tail xo34.x42.tail xo34.x43.tail xo34.x44.tail xbst.xs0.tail xbst.xs1a.tail xbst.xs1b.tail xbst.xs2a.tail xbst.xs2b.tail xbst.xs2c.tail xbst.xs2d.tail xcm1.t1 xcm1.t2 xcm2.t1 xcm2.t2 xo34.xcm.t1 xo34.xcm.t2
   let vds = v(xdut.xcore.$tail)
   if vds < vds_min
     let vds_min[0] = vds

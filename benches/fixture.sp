@@ -27,8 +27,8 @@ rb2   sb2 b2 1k
 clp   outp 0 100f
 cln   outn 0 100f
 
-* operating point hints
-.nodeset v(xdut.v1p)=1.45 v(xdut.v1n)=1.45 v(xdut.v2p)=1.45 v(xdut.v2n)=1.45
-.nodeset v(xdut.vop)=1.45 v(xdut.von)=1.45
-.nodeset v(xdut.xcore.ctl1)=1.55 v(xdut.xcore.ctl2)=1.55 v(xdut.xcore.xo34.ctl)=1.55
-.nodeset v(xdut.xcore.xcm1.x)=1.55 v(xdut.xcore.xcm2.x)=1.55 v(xdut.xcore.xo34.xcm.x)=1.55
+* convergence aid: 1 nS from every node to ground, negligible against the
+* node conductances (2.6 mS differential, 10 uS common mode). Without it the
+* operating point at full supply fails at some codes.
+.option rshunt=1e9
+.include hints.sp

@@ -16,7 +16,7 @@ vb0 sb0 0 0
 vb1 sb1 0 0
 vb2 sb2 0 0
 
-.param itune=50u
+.param itune=50u b0=0 b1=0 b2=0
 .param vdd=2.5 vdig=1.2
 .param sup_at0=0 t_sup=10n
 

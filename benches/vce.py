@@ -311,16 +311,24 @@ def scenarios(vdd, vdig, itune):
                             iref=step_on(2e-6, IREF, BIAS_RAMP),
                             itune=step_on(4e-6, itune, BIAS_RAMP), stop=6e-6, step=1e-9),
         "code_step":   dict(steady, inp=sine(SIGNAL_PEAK, 50e6), inn=sine(-SIGNAL_PEAK, 50e6),
-                            code=code_source(vdig, 200e-9, 600e-9), stop=1e-6, step=50e-12),
+                            code=code_source(vdig, 200e-9, 600e-9), stop=1e-6, step=50e-12,
+                            start_code=0),
         "hf400":       dict(steady, inp=sine(SIGNAL_PEAK, 400e6), inn=sine(-SIGNAL_PEAK, 400e6),
-                            stop=300e-9, step=10e-12),
+                            stop=300e-9, step=10e-12, start_code=1),
     }
 
 
-def deck(name, stimulus, files, temp, nodes, raw):
+def deck(name, stimulus, files, temp, nodes, raw, hints=None):
+    # A scenario that starts settled at full supply takes the testbenches'
+    # operating-point hints; the others start from a dead supply.
+    settled = []
+    if hints and "start_code" in stimulus:
+        bit = stimulus["start_code"]
+        settled = [".option rshunt=1e9", f".param b0={bit} b1={bit} b2={bit}", f".include {hints}"]
     lines = [
         f"* vce bench, scenario {name}",
         *(f".include {path}" for path in files),
+        *settled,
         "",
         f".temp {temp:.6g}",
         ".option method=gear reltol=1e-4",
@@ -412,14 +420,14 @@ def run_ngspice(deck_path, run_dir):
     return cpu
 
 
-def simulate(name, stimulus, files, temp, devices, run_dir):
+def simulate(name, stimulus, files, temp, devices, run_dir, hints=None):
     """Largest VCE of every device in one scenario, the time of it, and the CPU time."""
     nodes = sorted({node for _, collector, emitter in devices
                     for node in (collector, emitter)} - {"0"})
     deck_path = run_dir / f"vce_{name}.sp"
     raw = run_dir / f"vce_{name}.raw"
     raw.unlink(missing_ok=True)
-    deck_path.write_text(deck(name, stimulus, files, temp, nodes, raw.name))
+    deck_path.write_text(deck(name, stimulus, files, temp, nodes, raw.name, hints))
     cpu = run_ngspice(deck_path, run_dir)
 
     vectors = read_raw(raw)
@@ -548,7 +556,8 @@ def main(argv=None):
             table = scenarios(vdd, vdig, itune)
         results = {}
         for name in chosen:
-            results[name] = simulate(name, table[name], files, temp, devices, run_dir)
+            hints = REPO / "benches" / "hints.sp" if args.trim else None
+            results[name] = simulate(name, table[name], files, temp, devices, run_dir, hints)
     except BenchError as error:
         print(f"vce.py: error: {error}", file=sys.stderr)
         return 1

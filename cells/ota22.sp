@@ -1,23 +1,24 @@
 *==============================================================================
 * ota22.sp  double-input OTA driving V2
 *==============================================================================
-* i(V2) = gm/2*V1 - 1.25*gm/2*VO; node scaling with gm3 = 2*gm keeps V2 small.
+* i(V2) = gm/2*V1 - 1.375*gm/2*VO; node scaling with gm3 = 2*gm keeps V2 small.
 
 .subckt ota22 v1p v1n vop von v2p v2n ctl vtn vpb hold vdd vss
 * V1 group, gm/2
 xa1   v1p v1n v2n v2p vtn vss  unit_pair
 xa2   v1p v1n v2n v2p vtn vss  unit_pair
 
-* VO group, 1.25*gm/2
+* VO group, 1.375*gm/2
 xb1   vop von v2p v2n vtn vss  unit_pair
 xb2   vop von v2p v2n vtn vss  unit_pair
-xb3   vop von v2p v2n vtn vss  unit_half    $ damping raised for the VO pole, Q = 1
+xb3   vop von v2p v2n vtn vss  unit_half    $ damping raised for the VO pole and
+xb4   vop von v2p v2n vtn vss  unit_quarter $ the buffer load, Q = 1
 
-* loads, 4.5 Iu per side
-xlfp  v2p vpb vdd vdd  sg13_hv_pmos w=72u l=0.5u ng=18
-+     as=14.88p ad=13.68p ps=87.44u pd=78.84u
-xlfn  v2n vpb vdd vdd  sg13_hv_pmos w=72u l=0.5u ng=18
-+     as=14.88p ad=13.68p ps=87.44u pd=78.84u
+* loads, 4.75 Iu per side
+xlfp  v2p vpb vdd vdd  sg13_hv_pmos w=76u l=0.5u ng=19
++     as=15.04p ad=15.04p ps=87.52u pd=87.52u
+xlfn  v2n vpb vdd vdd  sg13_hv_pmos w=76u l=0.5u ng=19
++     as=15.04p ad=15.04p ps=87.52u pd=87.52u
 xlcp  v2p ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
 +     as=4.4p ad=4.4p ps=26.2u pd=26.2u
 xlcn  v2n ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5

@@ -1,21 +1,21 @@
 *==============================================================================
 * unit_lsb.sp  boost DAC segment, signal pair and null pair
 *==============================================================================
-* Half tail (Iu/2) with R_b = 3.8 R: gm over one unit_input stays within 1 %
+* Half tail (Iu/2) with R_b = 3.2 R: gm over one unit_input stays within 2.5 %
 * for u from 1.2 to 6.9, so K/A tracks process, temperature and itune.
 
 .subckt unit_lsb ip in cp cn t c vcm vtn vss
 * signal pair
 xq1   cp ip e1 vss  npn13G2
 xq2   cn in e2 vss  npn13G2
-xr1   e1 ts vss     rppd w=1u l=15.02u      $ 3.93 kOhm = 3.8 R, K/A = 3.3 at f0
-xr2   e2 ts vss     rppd w=1u l=15.02u
+xr1   e1 ts vss     rppd w=1u l=12.61u      $ 3.31 kOhm = 3.2 R, K/A = 3.3 at f0
+xr2   e2 ts vss     rppd w=1u l=12.61u
 
 * null pair
 xq3   cp vcm e3 vss npn13G2                 $ same current into VO in both states
 xq4   cn vcm e4 vss npn13G2
-xr3   e3 tn vss     rppd w=1u l=15.02u
-xr4   e4 tn vss     rppd w=1u l=15.02u
+xr3   e3 tn vss     rppd w=1u l=12.61u
+xr4   e4 tn vss     rppd w=1u l=12.61u
 
 * steering
 xms   ts t tail vss  sg13_hv_nmos w=10u l=0.5u ng=2

@@ -33,15 +33,20 @@ With the damping group of OTA22 at gm/2 the code-0 response peaked by 3.0 dB
 bases of 15.5 units and its pole lies near 1.75 GHz, 13 degrees of lag at f0,
 which the loop turns into Q enhancement. The damping group was raised to
 1.25 gm/2 with a half-current unit (``unit_half``), whose gm is exactly half a
-unit at every corner. The residual peaking is about 0.5 dB.
+unit at every corner, which left 0.57 dB. The buffer and clamp then added
+about 30 fF to each VO side and the peaking rose to 0.86 dB, so a quarter unit
+(``unit_quarter``) took the damping to 1.375 gm/2. Code 0 now sits at
+-0.11 dB (``ac``, tt, schematic).
 
 2.2 Boost steps too small, then too large
 -----------------------------------------
 With the LSB at 4.3 R and half current the code-7 boost over code 0 was
 12.1 dB, against 12.67 dB of the transfer function, because the VO pole and
 the pair phase also act on the injected current. The LSB degeneration went to
-3.7 R (13.0 dB) and then to 3.8 R, which keeps every step within 0.3 dB of its
-neighbours' error.
+3.7 R (13.0 dB) and then to 3.8 R. After the damping change of 2.1 the
+increments fell to 12.0 dB, and the LSB went to 3.2 R. The largest boost
+error is now 0.11 dB (``ac``, tt, schematic). Over u from 1.2 to 6.9 the LSB
+to input-unit ratio of 3.2 R moves by about 2.5 %, about 0.2 dB at code 7.
 
 2.3 Tune current at the end of its range at slow_hot
 -----------------------------------------------------
@@ -61,13 +66,33 @@ by 185 mV on a 0 to 7 step. The emitter node of an off pair floats up to about
 0.9 V, so its switch needs a gate near 1.6 V to conduct, while the other switch
 stops near 1.3 V. For a moment both are off, the tail collapses and then
 charges VO. Slowing both gates alike with a gate resistor cut the step only to
-44 mV. The cure is make-before-break: each steering gate rises fast and falls
-slowly, so that the switches overlap.
+44 mV. The cure has two parts. The code receiver's drivers are starved, so a
+steering gate rises over about 8 ns and falls over about 30 ns, and the two
+switches of a segment overlap through every change. The emitter node of the
+pair turning on then discharges slowly enough for the VO common-mode loop to
+follow. With a receiver that switched in under a nanosecond and overlapped,
+the step was still 182 mV at typical (``code_step``, tt, schematic); with the
+starved drivers it is 23 mV.
 
-4. Testbenches
+4. Convergence
 ==============
 
-4.1 Common-mode loops opened together
+4.1 Operating point lost at some codes and corners
+--------------------------------------------------
+With the code receiver in place the operating point failed at some codes
+(code 3 at typical, code 0 at slow_cold), every node ending as NaN, while the
+core with an ideal code receiver converged. Replacing the receiver's PMOS
+comparator by a single thick-oxide NMOS input stage, and its NOR latch by
+inverters, did not cure slow_cold. A shunt of 1 GOhm from every node
+(``.option rshunt=1e9`` in the fixture) together with the hints of
+``benches/hints.sp`` cured typical, where all eight codes now converge. The
+cause at slow_cold and in some mismatch samples is not found yet, and the
+rows that depend on it are listed in ``signoff/pending``.
+
+5. Testbenches
+==============
+
+5.1 Common-mode loops opened together
 -------------------------------------
 With all three loops opened at once the V1 loop gain rose from -0.3 dB at
 10 kHz to +19 dB at 1 MHz, because the other two open loops coupled back into
