@@ -81,13 +81,14 @@ starved drivers it is 23 mV.
 --------------------------------------------------
 With the code receiver in place the operating point failed at some codes
 (code 3 at typical, code 0 at slow_cold), every node ending as NaN, while the
-core with an ideal code receiver converged. Replacing the receiver's PMOS
-comparator by a single thick-oxide NMOS input stage, and its NOR latch by
-inverters, did not cure slow_cold. A shunt of 1 GOhm from every node
+core with an ideal code receiver converged. A shunt of 1 GOhm from every node
 (``.option rshunt=1e9`` in the fixture) together with the hints of
-``benches/hints.sp`` cured typical, where all eight codes now converge. The
-cause at slow_cold and in some mismatch samples is not found yet, and the
-rows that depend on it are listed in ``signoff/pending``.
+``benches/hints.sp`` cured typical, where all eight codes now converge. A
+trial receiver with a single NMOS input stage and plain inverters did not cure
+slow_cold and made typical fail at two codes, so it was dropped and the
+comparator receiver kept. The cause at the other corners and in some mismatch
+samples is not found yet; the rows that depend on it are listed in
+``signoff/pending``.
 
 5. Testbenches
 ==============

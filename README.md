@@ -25,9 +25,10 @@ file, and the datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from schematic simulations (no layout is drawn yet),
-each named by its bench and corner. `signoff sim` runs are single benches at
-typical; the full sign-off run covers all five corners and is summarised in
-`doc/datasheet.rst`.
+each from a `signoff sim` run of the named bench at the tt corner. At the
+other four corners the operating point still fails at some codes and trim
+steps, so those rows are open; the supply rejection over mismatch and the
+largest VCE have no finished run yet.
 
 | figure | value | limit | run |
 |---|---|---|---|
