@@ -23,6 +23,15 @@ and VO carries 15.5 Iu per side. The fixed loads overran the node and its
 common-mode loop ran out of range. The VO loads were resized to 62 fixed and
 16 controlled load units.
 
+1.3 Tails 2 to 5 % above twice itune
+------------------------------------
+The bias cell holds its tail reference at 0.355 V of drain voltage, while the
+tails of the core sit at 0.57 V at typical and 0.39 V at slow_hot. Their
+output conductance makes them carry 2 to 5 % more than twice itune (block
+check of the bias cell). The common-mode loops absorb it and V1, V2 and VO sit
+within 20 mV of 1.45 V at typical. The reference's drain level is set by the
+ratio of its divider and can be moved towards 0.55 V.
+
 2. Transfer function
 ====================
 
