@@ -170,7 +170,7 @@ The next table gives the typical figures. They are schematic simulations by
      - -36 dBc
      - ``thd``
    * - supply power, code 7
-     - 10.0 mW
+     - 10.1 mW
      - 25 mW
      - ``power``
    * - least CMFB phase margin

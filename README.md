@@ -39,7 +39,7 @@ largest VCE have no finished run yet.
 | largest boost error, eight codes | 0.11 dB | at most 1 dB | `ac`, tt, schematic |
 | phase spread at 400 MHz, code 7 against 0 | 3.8 deg | at most 10 deg | `ac`, tt, schematic |
 | THD, 200 mVppd at 50 MHz, code 7 | -51.3 dBc | at most -36 dBc | `thd`, tt, schematic |
-| supply power, code 7 | 10.0 mW | at most 25 mW | `power`, tt, schematic |
+| supply power, code 7 | 10.1 mW | at most 25 mW | `power`, tt, schematic |
 | least CMFB phase margin | 75.3 deg | at least 50 deg | `cmfb`, tt, schematic |
 | output noise, 10 MHz to 1 GHz (estimate from .noise) | 387 uV rms | at most 1500 (stretch) | `noise`, tt, schematic |
 | VO common-mode step on a code change | 23 mV | at most 100 mV | `code_step`, tt, schematic |
