@@ -32,7 +32,7 @@ while sel < 8
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
-  reset
+  .include powerup.sp
   ac dec 100 1e6 2e9
   let h = v(outp) - v(outn)
   meas ac gain_dc find vdb(h) at=1e6

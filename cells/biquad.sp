@@ -17,25 +17,35 @@ xcore  inp inn outp outn b0 b1 b2 itune iref vdd vss
 .subckt biquad_core inp inn outp outn b0 b1 b2 itune iref vdd vss
 +      v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son
 * bias and code
-xbias  itune iref vtn vpb vcm vnb hold vdd vss  bias
+xbias  itune iref vtn vpb vcm vcas vnb vrest vdd vss  bias
 xcode  b0 b1 b2 t0 t1 t2 c0 c1 c2 vnb vdd vss  code_in
 
 * first integrator, V1
-xo11   inp inn vop von v1p v1n ctl1 vtn vpb hold vdd vss  ota11
-xcm1   s1p s1n vcm ctl1 vtn vdd vss  cmfb
+xo11   inp inn vop von v1p v1n ctl1 vtn vpb vdd vss  ota11
+xcm1   s1p s1n vcm ctl1 vcas vtn vdd vss  cmfb
 xc1p   v1p vss  cap_cmim w=23.4u l=23.4u     $ 0.83 pF + node parasitics = gm/w0
 xc1n   v1n vss  cap_cmim w=23.4u l=23.4u
 
 * second integrator, V2
-xo22   v1p v1n vop von v2p v2n ctl2 vtn vpb hold vdd vss  ota22
-xcm2   s2p s2n vcm ctl2 vtn vdd vss  cmfb
+xo22   v1p v1n vop von v2p v2n ctl2 vtn vpb vdd vss  ota22
+xcm2   s2p s2n vcm ctl2 vcas vtn vdd vss  cmfb
 
 * output node, VO
-xo34   v2p v2n vop von sop son vcm vtn vpb hold vdd vss  ota34_core
+xo34   v2p v2n vop von sop son vcm vcas vtn vpb vdd vss  ota34_core
 xbst   inp inn vop von t0 t1 t2 c0 c1 c2 vcm vtn vss  ota_boost
 
 * output buffer and clamp
 xbuf   vop von outp outn vcm vnb vdd vss  buffer
+
+* rest resistors
+* Before the bias currents arrive they hold every signal node near vrest, so
+* no collector floats towards vdd; at 5 uS a side they leave Q unchanged.
+xr1p   v1p vrest vss  rhigh w=0.5u l=73.5u   $ 200 kOhm
+xr1n   v1n vrest vss  rhigh w=0.5u l=73.5u
+xr2p   v2p vrest vss  rhigh w=0.5u l=73.5u
+xr2n   v2n vrest vss  rhigh w=0.5u l=73.5u
+xrop   vop vrest vss  rhigh w=0.5u l=73.5u
+xron   von vrest vss  rhigh w=0.5u l=73.5u
 
 * estimated wire loads
 xwip   inp  vss  cparasitic c=30f            $ input routing to OTA11 and DAC

@@ -14,8 +14,8 @@ XMpbias pbias pbias vdd vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.6
 * vdd, and the wide cascodes keep VBC of the followers under 0.4 V.
 XMgate casc_gate pbias     vdd      vdd sg13_hv_pmos w=2u  l=1u   ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ one unit
 XMrep  casc_gate casc_gate rep_mid  vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ follower cascode density
-XQrepd rep_mid   rep_mid   rep_emit vss npn13G2      Nx=1   $ diode, matches XQrepf
-XQrepf rep_coll  vcm       rep_emit vss npn13G2      Nx=1   $ vcm follower
+XQrepd rep_mid   rep_mid   rep_emit vss npn13G2      Nx=1 selft=0   $ diode, matches XQrepf
+XQrepf rep_coll  vcm       rep_emit vss npn13G2      Nx=1 selft=0   $ vcm follower
 XMrepc vdd       casc_gate rep_coll vss sg13_hv_nmos w=16u l=0.5u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u  $ limits XQrepf VCE
 XMrepe rep_emit  vnb       vss      vss sg13_hv_nmos w=4u  l=1u   ng=2 as=1.36p ad=0.76p ps=9.36u  pd=4.76u   $ two units
 XCgate casc_gate vss cap_cmim w=11.5u l=11.5u  $ about 0.2 pF, fast start
@@ -24,11 +24,11 @@ XCgate casc_gate vss cap_cmim w=11.5u l=11.5u  $ about 0.2 pF, fast start
 * Each clamp pair drives its output device against a half-tail current, so
 * the device stays hard off until the pair passes balance. The upper pair
 * watches the emitter to stay in range, so rail_high sits one VBE down.
-XQrailf rail_coll vcm       rail_emit vss npn13G2      Nx=1   $ vcm follower
+XQrailf rail_coll vcm       rail_emit vss npn13G2      Nx=1 selft=0   $ vcm follower
 XMrailc vdd       casc_gate rail_coll vss sg13_hv_nmos w=80u l=0.5u ng=20 as=16.4p ad=15.2p ps=96.2u  pd=87.6u   $ limits XQrailf VCE
 XMraile rail_emit vnb       vss       vss sg13_hv_nmos w=10u l=1u   ng=2  as=3.4p  ad=1.9p  ps=21.36u pd=10.76u  $ vnb unit, near follower density
 XMrailr rail_emit vnb       vss       vss sg13_hv_nmos w=4u  l=1u   ng=2  as=1.36p ad=0.76p ps=9.36u  pd=4.76u   $ returns the two rail units
-XQraild rail_mid  rail_mid  rail_emit vss npn13G2      Nx=1   $ diode, back near vcm
+XQraild rail_mid  rail_mid  rail_emit vss npn13G2      Nx=1 selft=0   $ diode, back near vcm
 XMmid   rail_mid  pbias     vdd       vdd sg13_hv_pmos w=4u  l=1u   ng=2  as=1.36p ad=0.76p ps=9.36u  pd=4.76u   $ two units
 XMhigh  rail_high pbias     vdd       vdd sg13_hv_pmos w=2u  l=1u   ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ one unit
 XMlow   rail_low  vnb       vss       vss sg13_hv_nmos w=2u  l=1u   ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ one unit
@@ -36,7 +36,7 @@ XRhigh rail_high rail_emit vss rppd w=0.5u l=16u  $ upper rail, emitter level
 XRlow  rail_mid  rail_low  vss rppd w=0.5u l=12u  $ lower rail, VO level
 
 * ---- follower outp ---------------------------------------------------------
-XQfp    coll_p vop       outp   vss npn13G2      Nx=1    $ smallest, light VO load
+XQfp    coll_p vop       outp   vss npn13G2      Nx=1 selft=0    $ smallest, light VO load
 XMcasp  vdd    casc_gate coll_p vss sg13_hv_nmos w=240u l=0.5u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u  $ wide, VGS near VT
 XMsinkp outp   vnb       vss    vss sg13_hv_nmos w=30u  l=1u   ng=6  as=7.2p  ad=5.7p  ps=42.88u pd=32.28u  $ three vnb units, 5 GHz
 
@@ -57,7 +57,7 @@ XMupp    vop     lgate_p  vdd     vdd sg13_hv_pmos w=40u l=0.5u ng=8 as=9.1p  ad
 XRlp vdd lgate_p vss rppd w=0.5u l=700u  $ gain, about 360 kOhm
 
 * ---- follower outn ---------------------------------------------------------
-XQfn    coll_n von       outn   vss npn13G2      Nx=1    $ smallest, light VO load
+XQfn    coll_n von       outn   vss npn13G2      Nx=1 selft=0    $ smallest, light VO load
 XMcasn  vdd    casc_gate coll_n vss sg13_hv_nmos w=240u l=0.5u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u  $ wide, VGS near VT
 XMsinkn outn   vnb       vss    vss sg13_hv_nmos w=30u  l=1u   ng=6  as=7.2p  ad=5.7p  ps=42.88u pd=32.28u  $ three vnb units, 5 GHz
 

@@ -32,30 +32,20 @@ XMload  level  pbias  vdd  vdd  sg13_hv_pmos w=1u l=1u   ng=1 as=0.34p ad=0.34p 
 * ---- level restore ---------------------------------------------------------
 XMi1p b_inv level vdd vdd sg13_hv_pmos w=1u   l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ light load on level
 XMi1n b_inv level vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ light load on level
-XMi2p b_buf b_inv vdd vdd sg13_hv_pmos w=4u   l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives one latch input
-XMi2n b_buf b_inv vss vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives one latch input
-
-* ---- nor latch -------------------------------------------------------------
-* t_inv and c_inv are never high together, so t and c are never both low
-* and a steering pair in the DAC always has one switch on.
-XMtp1 t_stack b_buf vdd     vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ series pull-up
-XMtp2 t_inv   c_inv t_stack vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ series pull-up
-XMtn1 t_inv   b_buf vss     vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ parallel pull-down
-XMtn2 t_inv   c_inv vss     vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ parallel pull-down
-XMcp1 c_stack b_inv vdd     vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ series pull-up
-XMcp2 c_inv   t_inv c_stack vdd sg13_hv_pmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ series pull-up
-XMcn1 c_inv   b_inv vss     vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ parallel pull-down
-XMcn2 c_inv   t_inv vss     vss sg13_hv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ parallel pull-down
+XMi2p b_buf b_inv vdd vdd sg13_hv_pmos w=4u   l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives the c chain
+XMi2n b_buf b_inv vss vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives the c chain
 
 * ---- output drivers --------------------------------------------------------
-XMt1p t_drv1 t_inv  vdd vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ taper by three
-XMt1n t_drv1 t_inv  vss vss sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ taper by three
+* Each steering gate rises in about 8 ns and falls in about 30 ns, so the two
+* switches of a segment overlap through every change and its tail never opens.
+XMt1p t_drv1 b_inv  vdd vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ taper by three
+XMt1n t_drv1 b_inv  vss vss sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ taper by three
 XMt2p t_drv2 t_drv1 vdd vdd sg13_hv_pmos w=6u  l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ taper by three
 XMt2n t_drv2 t_drv1 vss vss sg13_hv_nmos w=3u  l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u   $ taper by three
 XMt3p t      t_drv2 vdd vdd sg13_hv_pmos w=0.5u l=1u   ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ rise over about 8 ns
 XMt3n t      t_drv2 vss vss sg13_hv_nmos w=0.15u l=4u ng=1 as=0.05p ad=0.05p ps=0.98u  pd=0.98u   $ fall over about 30 ns
-XMc1p c_drv1 c_inv  vdd vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ taper by three
-XMc1n c_drv1 c_inv  vss vss sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ taper by three
+XMc1p c_drv1 b_buf  vdd vdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u  pd=4.68u   $ taper by three
+XMc1n c_drv1 b_buf  vss vss sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u  pd=2.68u   $ taper by three
 XMc2p c_drv2 c_drv1 vdd vdd sg13_hv_pmos w=6u  l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  $ taper by three
 XMc2n c_drv2 c_drv1 vss vss sg13_hv_nmos w=3u  l=0.5u ng=1 as=1.02p ad=1.02p ps=6.68u  pd=6.68u   $ taper by three
 XMc3p c      c_drv2 vdd vdd sg13_hv_pmos w=0.5u l=1u   ng=1 as=0.17p ad=0.17p ps=1.68u  pd=1.68u   $ rise over about 8 ns

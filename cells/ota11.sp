@@ -3,7 +3,7 @@
 *==============================================================================
 * i(V1) = A*gm*vin - gm*VO with A = 0.6/4 = 0.15 at u = 2.
 
-.subckt ota11 inp inn vop von v1p v1n ctl vtn vpb hold vdd vss
+.subckt ota11 inp inn vop von v1p v1n ctl vtn vpb vdd vss
 * input group, A*gm
 xa1   inp inn v1n v1p vtn vss  unit_input   $ one input-type unit, A = 0.15
 
@@ -23,9 +23,4 @@ xlcp  v1p ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
 xlcn  v1n ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
 +     as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
-* power-up hold
-xhp   v1p hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ weak, only defeats leakage
-xhn   v1n hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota11

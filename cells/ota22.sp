@@ -3,7 +3,7 @@
 *==============================================================================
 * i(V2) = gm/2*V1 - 1.375*gm/2*VO; node scaling with gm3 = 2*gm keeps V2 small.
 
-.subckt ota22 v1p v1n vop von v2p v2n ctl vtn vpb hold vdd vss
+.subckt ota22 v1p v1n vop von v2p v2n ctl vtn vpb vdd vss
 * V1 group, gm/2
 xa1   v1p v1n v2n v2p vtn vss  unit_pair
 xa2   v1p v1n v2n v2p vtn vss  unit_pair
@@ -24,9 +24,4 @@ xlcp  v2p ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
 xlcn  v2n ctl vdd vdd  sg13_hv_pmos w=20u l=0.5u ng=5
 +     as=4.4p ad=4.4p ps=26.2u pd=26.2u
 
-* power-up hold
-xhp   v2p hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhn   v2n hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota22

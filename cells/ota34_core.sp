@@ -4,7 +4,7 @@
 * OTA34 closes VO = 2*V2 - K*vin: its VO group loads the node with 1/gm and the
 * boost DAC injects into the same node. The loads carry the DAC's 3.5 Iu as well.
 
-.subckt ota34_core v2p v2n vop von sp sn vcm vtn vpb hold vdd vss
+.subckt ota34_core v2p v2n vop von sp sn vcm vcas vtn vpb vdd vss
 * V2 group, 2*gm
 x31   v2p v2n von vop vtn vss  unit_pair
 x32   v2p v2n von vop vtn vss  unit_pair
@@ -32,15 +32,9 @@ xlcn  von ctl vdd vdd  sg13_hv_pmos w=64u l=0.5u ng=16
 +     as=13.36p ad=12.16p ps=78.68u pd=70.08u
 
 * VO common mode
-xcm   sp sn vcm ctl vtn vdd vss  cmfb     $ sense pins tied to VO one level up
+xcm   sp sn vcm ctl vcas vtn vdd vss  cmfb     $ sense pins tied to VO one level up
 
 * C2
 xc2p  v2p vss  cap_cmim w=23.4u l=23.4u     $ 0.83 pF + node parasitics = gm/w0
 xc2n  v2n vss  cap_cmim w=23.4u l=23.4u
-
-* power-up hold
-xhp   vop hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhn   von hold vss vss  sg13_hv_nmos w=1u l=0.5u ng=1
-+     as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota34_core

@@ -5,14 +5,14 @@
 
 .subckt unit_input ip in cp cn vtn vss
 * pair
-xq1   cp ip e1 vss  npn13G2                 $ same device and current as unit_pair
-xq2   cn in e2 vss  npn13G2
+xq1   cp ip e1 vss  npn13G2 Nx=1 selft=0                 $ same device and current as unit_pair
+xq2   cn in e2 vss  npn13G2 Nx=1 selft=0
 
 * degeneration
-xr1a  e1 m1 vss     rppd w=1u l=3.75u       $ 2R as two unit resistors, ratio by count
-xr1b  m1 tail vss   rppd w=1u l=3.75u
-xr2a  e2 m2 vss     rppd w=1u l=3.75u
-xr2b  m2 tail vss   rppd w=1u l=3.75u
+xr1a  e1 m1 vss     rppd w=1u l=3.27u       $ 2R as two unit resistors, ratio by count
+xr1b  m1 tail vss   rppd w=1u l=3.27u
+xr2a  e2 m2 vss     rppd w=1u l=3.27u
+xr2b  m2 tail vss   rppd w=1u l=3.27u
 
 * tail
 xmt   tail vtn vss vss  sg13_hv_nmos w=40u l=1u ng=8

@@ -6,12 +6,12 @@
 
 .subckt unit_pair ip in cp cn vtn vss
 * pair
-xq1   cp ip e1 vss  npn13G2                 $ smallest emitter, Ie 50 uA keeps ft high
-xq2   cn in e2 vss  npn13G2
+xq1   cp ip e1 vss  npn13G2 Nx=1 selft=0                 $ smallest emitter, Ie 50 uA keeps ft high
+xq2   cn in e2 vss  npn13G2 Nx=1 selft=0
 
 * degeneration
-xr1   e1 tail vss   rppd w=1u l=3.75u       $ 1.03 kOhm = 2*re at tt, lowest TC poly
-xr2   e2 tail vss   rppd w=1u l=3.75u
+xr1   e1 tail vss   rppd w=1u l=3.27u       $ 1.03 kOhm = 2*re at tt, lowest TC poly
+xr2   e2 tail vss   rppd w=1u l=3.27u
 
 * tail
 xmt   tail vtn vss vss  sg13_hv_nmos w=40u l=1u ng=8
