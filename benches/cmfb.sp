@@ -45,10 +45,11 @@ set num_threads=1
 let pm = vector(3)
 .include trim.sp
 
-* one loop excited at a time, code 7
+* one loop excited at a time, code 7, from the closed-loop operating point
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
+.include powerup.sp
 alterparam ac1 = 1
 reset
 ac dec 50 1e4 2e10

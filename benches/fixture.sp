@@ -34,6 +34,6 @@ cln   outn 0 100f
 * 1 pS from every node to ground. At -20 C the dead state that starts each
 * power-up has every junction and channel cut off, and its matrix is singular
 * without it; against node conductances of 5 uS and more it changes nothing.
-.option rshunt=1e12
+.option rshunt=1e12 itl4=50
 
 .include nodesets.sp

@@ -23,7 +23,7 @@ set num_threads=1
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
-reset
+.include powerup.sp
 noise v(outp,outn) vip dec 20 10e6 1e9
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms

@@ -27,7 +27,7 @@ let gain_ac = 0
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
-reset
+.include powerup.sp
 ac lin 3 399e6 401e6
 let h = v(outp) - v(outn)
 meas ac gain_400 find vm(h) at=400e6

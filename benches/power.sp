@@ -23,6 +23,7 @@ set num_threads=1
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
+.include powerup.sp
 alterparam amp = 0.05
 reset
 tran 20p 200n 0 50p

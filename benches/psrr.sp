@@ -29,6 +29,7 @@ while sel < 8
   alterparam b0 = $&bit0
   alterparam b1 = $&bit1
   alterparam b2 = $&bit2
+  .include powerup.sp
   alterparam sup_ac = 1
   alterparam in_ac = 0
   reset

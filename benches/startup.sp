@@ -1,39 +1,36 @@
 *==============================================================================
 * startup.sp  common-mode settling after the supply and the currents
 *==============================================================================
-* Three orders: supply with both currents present, currents 2 us after the
-* supply, and one current 2 us after the other. Settling counts from the end of
+* Four orders: both currents with the supply, both 2 us after it, and each
+* current 2 us before the other. Settling counts from the end of
 * the last event to the last time any common-mode level is 10 mV from its end.
 .include ../cells/biquad.sp
 .include fixture.sp
 
 xdut  inp inn outp outn b0 b1 b2 itune iref vdd 0  biquad
 
-* the source stage ramps with the same supply
-vip sip 0 dc 0 pwl(0 0 {t_sup} 0 {t_sup+100n} 1.45)
-vin sin 0 dc 0 pwl(0 0 {t_sup} 0 {t_sup+100n} 1.45)
+vip sip 0 dc 1.45
+vin sin 0 dc 1.45
 vb0 sb0 0 0
 vb1 sb1 0 0
 vb2 sb2 0 0
 
 .param itune=50u b0=0 b1=0 b2=0
 .param vdd=2.5 vdig=1.2
-.param sup_at0=0 t_sup=10n
 
 .control
 set num_threads=1
+alterparam powerup = 1
 let worst = 0
 let scenario = 0
 let t_last = 0
 while scenario < 4
   if scenario = 0
-    alterparam bias_at0 = 1
     alterparam t_itune = 1n
     alterparam t_iref = 1n
     let t_last[0] = 110e-9
   end
   if scenario = 1
-    alterparam bias_at0 = 0
     alterparam t_itune = 2u
     alterparam t_iref = 2u
     let t_last[0] = 2.1e-6

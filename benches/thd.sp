@@ -24,6 +24,7 @@ set num_threads=1
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
+.include powerup.sp
 alterparam amp = 0.05
 reset
 tran 10p 380n 0 10p

@@ -40,6 +40,7 @@ IREF             = 50e-6        # A
 ITUNE_DEFAULT_UA = 50.0
 SUPPLY_RAMP      = 100e-9       # s
 BIAS_RAMP        = 100e-9       # s
+SETTLE           = 1e-6         # s, power-up before a signal scenario
 
 GROUND           = {"0", "gnd"}
 NGSPICE_FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted",
@@ -283,8 +284,8 @@ def step_on(time, value, ramp):
     return pwl(0, 0, time, 0, time + ramp, value)
 
 
-def sine(peak, freq):
-    return f"sin({VCM} {peak:.6g} {freq:.6g})"
+def sine(peak, freq, delay):
+    return f"sin(0 {peak:.6g} {freq:.6g} {delay:.6g})"
 
 
 def code_source(level, rise, fall):
@@ -294,44 +295,41 @@ def code_source(level, rise, fall):
 
 
 def scenarios(vdd, vdig, itune):
-    """Sources, stop time and largest step of each scenario."""
+    """Sources, stop time and largest step of each scenario.
+
+    Every scenario starts with the circuit dead and the supply and input level
+    ramping up; the signal scenarios add their stimulus once it has settled.
+    """
     ramp = pwl(0, 0, SUPPLY_RAMP, vdd)
-    steady = dict(supply=f"dc {vdd:.6g}", vsup=f"dc {vdd:.6g}",
+    level = pwl(0, 0, SUPPLY_RAMP, VCM)
+    steady = dict(supply=ramp, vsup=f"dc {vdd:.6g}",
                   itune=f"dc {itune:.6g}", iref=f"dc {IREF:.6g}",
-                  inp=f"dc {VCM}", inn=f"dc {VCM}", code=f"dc {vdig:.6g}")
+                  inp=level, inn=level, inp_ac="dc 0", inn_ac="dc 0", code=f"dc {vdig:.6g}")
     return {
-        "ramp":        dict(steady, supply=ramp, stop=2e-6, step=1e-9),
-        "late_bias":   dict(steady, supply=ramp,
-                            itune=step_on(2e-6, itune, BIAS_RAMP),
+        "ramp":        dict(steady, stop=2e-6, step=1e-9),
+        "late_bias":   dict(steady, itune=step_on(2e-6, itune, BIAS_RAMP),
                             iref=step_on(2e-6, IREF, BIAS_RAMP), stop=4e-6, step=1e-9),
-        "itune_first": dict(steady, supply=ramp,
-                            itune=step_on(2e-6, itune, BIAS_RAMP),
+        "itune_first": dict(steady, itune=step_on(2e-6, itune, BIAS_RAMP),
                             iref=step_on(4e-6, IREF, BIAS_RAMP), stop=6e-6, step=1e-9),
-        "iref_first":  dict(steady, supply=ramp,
-                            iref=step_on(2e-6, IREF, BIAS_RAMP),
+        "iref_first":  dict(steady, iref=step_on(2e-6, IREF, BIAS_RAMP),
                             itune=step_on(4e-6, itune, BIAS_RAMP), stop=6e-6, step=1e-9),
-        "code_step":   dict(steady, inp=sine(SIGNAL_PEAK, 50e6), inn=sine(-SIGNAL_PEAK, 50e6),
-                            code=code_source(vdig, 200e-9, 600e-9), stop=1e-6, step=50e-12,
-                            start_code=0),
-        "hf400":       dict(steady, inp=sine(SIGNAL_PEAK, 400e6), inn=sine(-SIGNAL_PEAK, 400e6),
-                            stop=300e-9, step=10e-12, start_code=1),
+        "code_step":   dict(steady, inp_ac=sine(SIGNAL_PEAK, 50e6, SETTLE),
+                            inn_ac=sine(-SIGNAL_PEAK, 50e6, SETTLE),
+                            code=code_source(vdig, SETTLE + 200e-9, SETTLE + 600e-9),
+                            stop=SETTLE + 1e-6, step=100e-12),
+        "hf400":       dict(steady, inp_ac=sine(SIGNAL_PEAK, 400e6, SETTLE),
+                            inn_ac=sine(-SIGNAL_PEAK, 400e6, SETTLE),
+                            stop=SETTLE + 300e-9, step=50e-12),
     }
 
 
-def deck(name, stimulus, files, temp, nodes, raw, hints=None):
-    # A scenario that starts settled at full supply takes the testbenches'
-    # operating-point hints; the others start from a dead supply.
-    settled = []
-    if hints and "start_code" in stimulus:
-        bit = stimulus["start_code"]
-        settled = [".option rshunt=1e9", f".param b0={bit} b1={bit} b2={bit}", f".include {hints}"]
+def deck(name, stimulus, files, temp, nodes, raw):
     lines = [
         f"* vce bench, scenario {name}",
         *(f".include {path}" for path in files),
-        *settled,
         "",
         f".temp {temp:.6g}",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 rshunt=1e12 itl4=50",
         "",
         "* device under test",
         f"{TOP_INSTANCE} {' '.join(TOP_NODES)} {TOP_SUBCKT}",
@@ -349,11 +347,13 @@ def deck(name, stimulus, files, temp, nodes, raw, hints=None):
         f"iiref vsup iref {stimulus['iref']}",
         f"riref vsup iref {SHUNT_OHMS:.6g}",
         "",
-        "* inputs",
+        "* inputs, level and signal",
         f"vinp sourcep 0 {stimulus['inp']}",
-        f"rinp sourcep inp {SOURCE_OHMS}",
+        f"vinps signalp sourcep {stimulus['inp_ac']}",
+        f"rinp signalp inp {SOURCE_OHMS}",
         f"vinn sourcen 0 {stimulus['inn']}",
-        f"rinn sourcen inn {SOURCE_OHMS}",
+        f"vinns signaln sourcen {stimulus['inn_ac']}",
+        f"rinn signaln inn {SOURCE_OHMS}",
         "",
         "* code",
         *(line for bit in range(3) for line in (
@@ -420,14 +420,14 @@ def run_ngspice(deck_path, run_dir):
     return cpu
 
 
-def simulate(name, stimulus, files, temp, devices, run_dir, hints=None):
+def simulate(name, stimulus, files, temp, devices, run_dir):
     """Largest VCE of every device in one scenario, the time of it, and the CPU time."""
     nodes = sorted({node for _, collector, emitter in devices
                     for node in (collector, emitter)} - {"0"})
     deck_path = run_dir / f"vce_{name}.sp"
     raw = run_dir / f"vce_{name}.raw"
     raw.unlink(missing_ok=True)
-    deck_path.write_text(deck(name, stimulus, files, temp, nodes, raw.name, hints))
+    deck_path.write_text(deck(name, stimulus, files, temp, nodes, raw.name))
     cpu = run_ngspice(deck_path, run_dir)
 
     vectors = read_raw(raw)
@@ -556,8 +556,7 @@ def main(argv=None):
             table = scenarios(vdd, vdig, itune)
         results = {}
         for name in chosen:
-            hints = REPO / "benches" / "hints.sp" if args.trim else None
-            results[name] = simulate(name, table[name], files, temp, devices, run_dir, hints)
+            results[name] = simulate(name, table[name], files, temp, devices, run_dir)
     except BenchError as error:
         print(f"vce.py: error: {error}", file=sys.stderr)
         return 1

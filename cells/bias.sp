@@ -23,7 +23,6 @@ xmload2 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4
 xmload3 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit
 xmload4 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit
 xmload5 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit
-xcvpb   vpb           vdd                                       cap_cmim     w=60u   l=60u                                           ; ties vpb to vdd
 
 *------------------------------------------------------------------------------
 * Fixed-current reference

@@ -8,14 +8,14 @@
 * signal pair
 xq1   cp ip e1 vss  npn13G2 Nx=1 selft=0
 xq2   cn in e2 vss  npn13G2 Nx=1 selft=0
-xr1   e1 ts vss     rppd w=1u l=11.05u      $ 3.31 kOhm = 3.2 R, K/A = 3.3 at f0
-xr2   e2 ts vss     rppd w=1u l=11.05u
+xr1   e1 ts vss     rppd w=1u l=22.0u      $ 5.8 kOhm = 6.4 R, calibrated for K/A = 3.3 at f0
+xr2   e2 ts vss     rppd w=1u l=22.0u
 
 * null pair
 xq3   cp vcm e3 vss npn13G2 Nx=1 selft=0                 $ same current into VO in both states
 xq4   cn vcm e4 vss npn13G2 Nx=1 selft=0
-xr3   e3 tn vss     rppd w=1u l=11.05u
-xr4   e4 tn vss     rppd w=1u l=11.05u
+xr3   e3 tn vss     rppd w=1u l=22.0u
+xr4   e4 tn vss     rppd w=1u l=22.0u
 
 * steering
 xms   ts t tail vss  sg13_hv_nmos w=10u l=0.5u ng=2
