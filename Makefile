@@ -25,3 +25,38 @@ signoff:
 
 clean:
 	rm -rf build spec
+
+# ----------------------------------------------------------------------------
+# Block benches
+# ----------------------------------------------------------------------------
+.PHONY: blocks crossings
+
+# every block alone at the five corners and six tune currents
+blocks:
+	python3 benches/blocks/run.py
+
+# the crossings of the ranges, run once outside CI
+crossings:
+	python3 benches/blocks/run.py --crossings
+
+# ----------------------------------------------------------------------------
+# layout of the drawn core
+# ----------------------------------------------------------------------------
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE   ?= python3
+CORE_NETLIST := build/extracted/ota34_core.selft.spice
+
+.PHONY: layout layout_png
+
+# GDS, then Magic's netlist with selft=0 on every npn13G2, which
+# signoff/ota34_core.toml simulates. A layout that fails LVS leaves no netlist.
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/ota34_core.py
+	rm -f $(CORE_NETLIST)
+	signoff extract signoff/ota34_core.toml ota34_core -D netlist= --out build/signoff/ota34_core_extract \
+	  && sed 's/ npn13g2 .*/& selft=0/' build/extracted/ota34_core.spice > $(CORE_NETLIST) \
+	  || echo "layout: ota34_core does not match its schematic, so $(CORE_NETLIST) is not written"
+
+# picture for the documents
+layout_png:
+	$(PYTHON_EXE) layout/ota34_core_png.py

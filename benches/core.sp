@@ -42,10 +42,11 @@ vinj inj 0 dc 0 ac 1
 set num_threads=1
 .include trim.sp
 
-* VO loop opened, code 7
+* VO loop opened, code 7, from the closed-loop operating point
 alterparam b0 = 1
 alterparam b1 = 1
 alterparam b2 = 1
+.include powerup.sp
 alterparam ac_open = 1
 reset
 ac dec 50 1e4 2e10

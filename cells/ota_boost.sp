@@ -1,7 +1,7 @@
 *==============================================================================
 * ota_boost.sp  boost OTA, 3-bit binary-weighted segments
 *==============================================================================
-* Injects -K*gm*vin into VO, K = code * 0.4714 * A. Every segment's current
+* Injects -K*gm*vin into VO, K = code * 0.60 * A by count. Every segment's current
 * always flows, steered from one edge to its signal pair or its null pair.
 
 .subckt ota_boost inp inn vop von t0 t1 t2 c0 c1 c2 vcm vtn vss

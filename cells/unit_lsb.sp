@@ -1,14 +1,15 @@
 *==============================================================================
 * unit_lsb.sp  boost DAC segment, signal pair and null pair
 *==============================================================================
-* Half tail (Iu/2) with R_b = 3.2 R: gm over one unit_input stays within 2.5 %
-* for u from 1.2 to 6.9, so K/A tracks process, temperature and itune.
+* Half tail (Iu/2) with R_b = 6.3 R, 0.60 input units by count. Its gm over one
+* unit_input moves by 2 % for u from 0.8 to 3.2 (fast_cold to slow_hot), so K/A
+* tracks process, temperature and itune.
 
 .subckt unit_lsb ip in cp cn t c vcm vtn vss
 * signal pair
 xq1   cp ip e1 vss  npn13G2 Nx=1 selft=0
 xq2   cn in e2 vss  npn13G2 Nx=1 selft=0
-xr1   e1 ts vss     rppd w=1u l=22.0u      $ 5.8 kOhm = 6.4 R, calibrated for K/A = 3.3 at f0
+xr1   e1 ts vss     rppd w=1u l=22.0u      $ 5.7 kOhm = 6.3 R, set at tt for K/A = 3.3 at f0
 xr2   e2 ts vss     rppd w=1u l=22.0u
 
 * null pair

@@ -1,8 +1,9 @@
 *==============================================================================
 * unit_pair.sp  degenerated npn13G2 replica pair
 *==============================================================================
-* One gm unit. Ie = Iu/2 = 50 uA at itune = 50 uA, re = 517 Ohm, R = 2*re (u0 = 2),
-* so gm_u = 1/(R + re) = 0.645 mS. Every OTA ratio is a count of these units.
+* One gm unit, gm_u = 1/(R + re) with Ie = Iu/2 = itune. At the typical trim
+* (itune 45 uA) re = 0.57 kOhm, u = R/re = 1.6 and gm_u = 0.68 mS. Every OTA
+* ratio is a count of these units.
 
 .subckt unit_pair ip in cp cn vtn vss
 * pair
@@ -10,7 +11,7 @@ xq1   cp ip e1 vss  npn13G2 Nx=1 selft=0                 $ smallest emitter, Ie 
 xq2   cn in e2 vss  npn13G2 Nx=1 selft=0
 
 * degeneration
-xr1   e1 tail vss   rppd w=1u l=3.27u       $ 1.03 kOhm = 2*re at tt, lowest TC poly
+xr1   e1 tail vss   rppd w=1u l=3.27u       $ R = 0.91 kOhm, lowest TC poly
 xr2   e2 tail vss   rppd w=1u l=3.27u
 
 * tail

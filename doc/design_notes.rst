@@ -8,29 +8,85 @@ its fix. Figures are from schematic simulations at the named corner.
 1. Operating point
 ==================
 
-1.1 No operating point without hints
+1.1 Newton iteration fails at random
 ------------------------------------
-The first whole-core run found no operating point. Every signal node is a
-high-impedance node held only by its common-mode loop, so Newton iteration
-from zero lands on both loops saturated. The fixture now gives nodesets for
-V1, V2, VO and the three control nodes near their working levels.
+A DC operating point of the whole biquad from zero failed at random codes,
+tune currents and corners, with every node NaN after the first two Newton
+iterations. gmin stepping, source stepping and the transient fallback rescued
+some cases and not others, and the pattern moved with the smallest change
+(half of the code-0 points over five corners and four tune currents from
+20 to 200 uA failed, none at code 7). It
+did not go away with ideal resistors in place of rppd, with other pivot or
+iteration options, or with ``rshunt`` values from 1e9 to 1e12 alone. A
+power-up transient from the dead circuit settles at every corner, and Newton
+iteration started from its end converges in a few iterations to the same
+state (tt, code 0, itune 50 uA: VO 1.40777 V at the end of the ramp and
+1.40777 V from Newton). The circuit has one operating point there and the
+simulator fails to reach it from zero, so every bench now takes its operating
+point from ``benches/powerup.sp``: a 100 ns ramp of vdd, itune, iref and the
+input level, 1.1 us of settling, and the end state as nodesets of 126 nodes
+(``benches/nodesets.sp``) for the Newton solution that follows. Nodesets on
+30 nodes were not enough, and with 90 an operating point at slow_hot still
+fell back to ngspice's transient solution now and then.
 
-1.2 VO common mode at 1.70 V
+1.2 Dead state singular at -20 C
+--------------------------------
+The power-up starts from the dead circuit, whose DC solution is all zeros. At
+slow_cold and fast_cold every junction and channel is cut off so hard that
+the matrix is singular and the transient fallback had to take over, which then
+left a wrong start. ``.option rshunt=1e12`` (1 pS from every node) makes that
+state regular. Against node conductances of 5 uS and more it changes no
+figure beyond the fourth digit (ac at tt without and with it: f0 error 0.259
+and 0.260 %, top boost 12.758 and 12.757 dB, phase spread 3.68 and 3.69 deg). ``itl4=50`` lets a power-up step at slow_hot converge where the
+default of 10 iterations cut the step to nothing.
+
+1.3 Band-gap core and its start-up removed
+------------------------------------------
+The first bias cell made vcm = 1.45 V with a band-gap core, a shunt regulator,
+a start-up circuit and a hold logic on the two currents. The operating point
+failed inside it at every corner ("trouble with xq1", the core device). The
+cell now has no self-biased part: vtn is a plain diode on the itune pin (with
+the tail hold of 4.1 behind 10 kOhm), vpb a PMOS diode fed by a cascoded itune
+copy, vnb a diode on iref, and vcm is one
+VBE plus 0.6 V from a 100 uA iref branch. A VBE multiplier tried first for vcm
+is a local shunt loop; its power-up transient failed at the cold corners
+("trouble with xqvbe"), and a plain diode plus rppd drop replaced it. vcm is
+1.41 V at slow_cold, 1.40 V at tt and 1.30 V at fast_hot (block run of the
+bias cell), so every tail keeps its headroom as VBE moves.
+
+1.4 Code receiver latch removed
+-------------------------------
+The code receiver held a NOR latch between the level restorer and the output
+drivers, which made a second stable state for Newton to find. The t and c
+chains are now plain inverters from the restored level and its complement.
+The starved output stages rise in about 8 ns and fall in about 30 ns, so the
+two switches of a segment still overlap through every change.
+
+1.5 Self-heating off
+--------------------
+With the kit's default selft = 1 the VBIC thermal limiter of an npn13G2 at
+zero current returned NaN at hbt_wcs and -20 C, and every DAC segment holds
+one pair at zero current. Every npn13G2 has selft = 0. The kit gives
+rth = 3.26 kK/W (4/Nx)^0.9 = 11.3 kK/W for Nx = 1. The hottest devices are the
+output followers, 150 uA at about 1 V of VCE (0.15 mW, 1.7 K above the die);
+a unit pair transistor at slow_hot carries 110 uA at about 0.8 V (0.09 mW,
+1.0 K), and matched pairs share that rise.
+
+1.6 Common mode 80 mV above vcm
+-------------------------------
+With the itune copy for vpb uncascoded, its drain sat at 1.6 V against 0.5 V
+on the core tails, the fixed loads carried about 10 % too much, and the CMFB
+held V1, V2 and VO 60 to 110 mV above vcm at the edge of its range. A cascode
+on the copy, with its gate on vcm, puts its drain at the tails' level, and the
+nodes now sit within 20 mV of vcm at every corner.
+
+1.7 VO common mode at 1.70 V
 ----------------------------
 The VO loads were first sized for 19 Iu, counting the signal and the null pair
 of each boost segment. A segment has one tail for both, so the DAC adds 3.5 Iu
-and VO carries 15.5 Iu per side. The fixed loads overran the node and its
+and VO carries 15.5 Iu (both sides). The fixed loads overran the node and its
 common-mode loop ran out of range. The VO loads were resized to 62 fixed and
-16 controlled load units.
-
-1.3 Tails 2 to 5 % above twice itune
-------------------------------------
-The bias cell holds its tail reference at 0.355 V of drain voltage, while the
-tails of the core sit at 0.57 V at typical and 0.39 V at slow_hot. Their
-output conductance makes them carry 2 to 5 % more than twice itune (block
-check of the bias cell). The common-mode loops absorb it and V1, V2 and VO sit
-within 20 mV of 1.45 V at typical. The reference's drain level is set by the
-ratio of its divider and can be moved towards 0.55 V.
+16 controlled load units a side.
 
 2. Transfer function
 ====================
@@ -44,26 +100,46 @@ which the loop turns into Q enhancement. The damping group was raised to
 1.25 gm/2 with a half-current unit (``unit_half``), whose gm is exactly half a
 unit at every corner, which left 0.57 dB. The buffer and clamp then added
 about 30 fF to each VO side and the peaking rose to 0.86 dB, so a quarter unit
-(``unit_quarter``) took the damping to 1.375 gm/2. Code 0 now sits at
--0.11 dB (``ac``, tt, schematic).
+(``unit_quarter``) took the damping to 1.375 gm/2.
 
-2.2 Boost steps too small, then too large
------------------------------------------
-With the LSB at 4.3 R and half current the code-7 boost over code 0 was
-12.1 dB, against 12.67 dB of the transfer function, because the VO pole and
-the pair phase also act on the injected current. The LSB degeneration went to
-3.7 R (13.0 dB) and then to 3.8 R. After the damping change of 2.1 the
-increments fell to 12.0 dB, and the LSB went to 3.2 R. The largest boost
-error is now 0.11 dB (``ac``, tt, schematic). Over u from 1.2 to 6.9 the LSB
-to input-unit ratio of 3.2 R moves by about 2.5 %, about 0.2 dB at code 7.
+2.2 Boost below the DAC's gm count
+----------------------------------
+At code 7 the DAC's gm count gives K/A = 4.2 (seven LSBs of 0.61 input units
+at 1 MHz), while the boost at f0 gives 3.2 to 3.4: 20 to 27 % less over the
+five corners. The block benches ``dac_segment.sp`` and ``vo_node.sp``
+(``make dac``) name the cause. The LSB and the input unit keep their ratio to
+0.05 % at 400 MHz, so the injected current is not lost. The VO pole (1.36 to
+1.53 GHz, 263 to 318 fF and 329 to 444 Ohm a side) adds about 1 % with the
+damping predistortion instead of removing any, because the VO impedance
+multiplies the A path and the DAC current alike. The loss is the trim. It sets
+-90 degrees at the output at code 0, where the buffer lag (3.4 to 4.8 deg), the
+pair phase and the coupling of the seven off segments through their junction
+capacitances (3.0 to 3.8 % of an on segment, at -89 deg) add 10 to 13 degrees
+that the ideal biquad does not have. The trim therefore sets gm/C about 13 %
+above 400 MHz, and K/A at f0 falls as the square of f0 over that frequency.
+With the VO conductance above OTA11's VO group (4 to 7 %), a model built from
+these block figures reproduces the biquad's K/A within 1.8 % at every corner.
+The LSB degeneration is the one calibration: it is set at tt for
+K/A = 3.3 at code 7, and the ``ac`` rows hold the boost steps at every corner
+(top-code boost 12.4 to 12.9 dB).
 
 2.3 Tune current at the end of its range at slow_hot
------------------------------------------------------
-With C1 = C2 = 0.88 pF the trim needed 58.7 uA at typical and ran into the
-200 uA end at slow_hot, leaving f0 3.1 % low. Because gm = 1/(R + re)
-saturates towards 1/R, the high corner gains little from more current. C1 and
-C2 went to 0.83 pF, so the typical trim sits near 48 uA and slow_hot near
-137 uA.
+----------------------------------------------------
+Because gm = 1/(R + re) saturates towards 1/R, the high corner gains little
+from more current. With R = 1.03 kOhm the trim needed 190 to 200 uA at
+slow_hot and left no room for the capacitance of the drawn core. R is now
+0.91 kOhm in every unit by count, and slow_hot trims near 110 uA, tt near
+45 uA and fast_cold near 24 uA.
+
+2.4 THD of -30 dBc at fast_cold
+-------------------------------
+At fast_cold the trim sits near 24 uA, where the input unit (2R per side)
+carried only 37 mV of I R against the 100 mV peak of the full-scale input, and
+was overdriven (-30.1 dBc at code 7, -33.0 dBc at code 0, so the DAC added
+3 dB). The input unit now has 4R at the same current and the LSB about 6.4 R,
+both twice the linear range, and THD at fast_cold is -47 dBc. A 4R unit at
+twice the current was also tried (-61 dBc), but its tail had 0.13 V left at
+slow_hot. The DC gain A falls to about 0.09 (-21 dB at tt).
 
 3. Code change
 ==============
@@ -75,29 +151,61 @@ by 185 mV on a 0 to 7 step. The emitter node of an off pair floats up to about
 0.9 V, so its switch needs a gate near 1.6 V to conduct, while the other switch
 stops near 1.3 V. For a moment both are off, the tail collapses and then
 charges VO. Slowing both gates alike with a gate resistor cut the step only to
-44 mV. The cure has two parts. The code receiver's drivers are starved, so a
-steering gate rises over about 8 ns and falls over about 30 ns, and the two
-switches of a segment overlap through every change. The emitter node of the
-pair turning on then discharges slowly enough for the VO common-mode loop to
-follow. With a receiver that switched in under a nanosecond and overlapped,
-the step was still 182 mV at typical (``code_step``, tt, schematic); with the
-starved drivers it is 23 mV.
+44 mV. The code receiver's drivers are starved, so a steering gate rises over
+about 8 ns and falls over about 30 ns, and the two switches of a segment
+overlap through every change. The emitter node of the pair turning on then
+discharges slowly enough for the VO common-mode loop to follow.
 
-4. Convergence
-==============
+4. Start-up and collector voltages
+==================================
 
-4.1 Operating point lost at some codes and corners
+4.1 VCE above 1.5 V while the bias comes up (open)
 --------------------------------------------------
-With the code receiver in place the operating point failed at some codes
-(code 3 at typical, code 0 at slow_cold), every node ending as NaN, while the
-core with an ideal code receiver converged. A shunt of 1 GOhm from every node
-(``.option rshunt=1e9`` in the fixture) together with the hints of
-``benches/hints.sp`` cured typical, where all eight codes now converge. A
-trial receiver with a single NMOS input stage and plain inverters did not cure
-slow_cold and made typical fail at two codes, so it was dropped and the
-comparator receiver kept. The cause at the other corners and in some mismatch
-samples is not found yet; the rows that depend on it are listed in
-``signoff/pending``.
+During a 100 ns ramp with both currents present, V2 rose to 1.64 V while V1
+was still near 0.5 V, and OTA22's V1 pairs (base on V1, emitter pulled to
+ground by their tail) saw 1.64 V of VCE (``vce``, tt). The same pattern, a
+node whose pull-down waits for a lagging node, appears when the currents
+arrive late. The attempts, each a ``vce`` run of the four bias scenarios:
+
+1. The fixed loads come from vpb, which had 5.4 pF to vdd; the itune copy
+   needed about 120 ns to pull it down while the tails were on from the
+   start. Without that capacitor (the load gates' own capacitance ties vpb
+   to vdd at 100 MHz) the ramp gave 1.29 V at tt, but the late-current
+   scenarios reached 1.50 V at tt and 1.65 V at fast_cold. A soft start of
+   the tail line (50 kOhm into the tail gates) gave 1.73 V and was dropped.
+2. The tail line held at ground until iref flows (vnb), because itune alone
+   drives every tail while the loads, the CMFB and vcm are dead: 1.57 V at tt
+   and 1.61 V at fast_cold, when both currents arrive together.
+3. The hold released only once vcm is up, with vcm decoupled by 1 pF instead
+   of 3.7 pF: the both-late case fell to 1.12 V, but the ramp rose to 1.55 V
+   at tt and iref-last reached 1.63 V at fast_cold.
+4. The hold released by a copy of a load unit, so the tails start when the
+   loads conduct; the itune copy for vpb takes the diode before the hold. The
+   late-current scenarios are now at most 1.10 V at tt and 0.99 V at
+   fast_cold, and the supply ramp with both currents present gives 1.46 V at
+   tt and 1.63 V at fast_cold.
+
+The supply-ramp case stays open. V1 carries the input unit, whose base is
+driven from the start, so it lags V2 at every ramp; a clamp between V2 and V1
+would act under overload too.
+
+4.2 CMFB sense collectors at 1.6 V
+----------------------------------
+The CMFB diodes sit at vdd less one VSG, so at 2.75 V and 85 C the sense
+HBTs had about 1.6 V of VCE. NMOS cascodes now carry the sense collectors,
+with their gate on vcas = vcm + 0.6 V. A cascode gate only 0.3 V above vcm
+saturated the sense devices (0.02 V of VCE at tt), because the hv NMOS has
+about 1 V of VGS with its source lifted.
+
+4.3 Hold replaced by rest resistors
+-----------------------------------
+The first fix for a late bias current was a hold logic that pulled V1, V2 and
+VO to ground through NMOS switches of 0.3 to 0.5 mA. That forward-biased the
+base-collector junctions of the input and DAC devices by about 0.85 V. That
+hold is gone. Each of V1, V2 and VO leans on a vdd divider (vrest, 0.58 vdd)
+through 200 kOhm of rhigh, so before either current arrives every node sits
+near vrest and no junction is driven. At 5 uS a side the resistors leave Q
+unchanged.
 
 5. Testbenches
 ==============

@@ -102,3 +102,92 @@ the next table, with the fix taken and the test or run that covers it.
        bias currents flow.
      - ``vce`` scenarios ``late_bias``, ``itune_first``, ``iref_first``;
        ``startup`` with both orders
+
+2. Review of the first transistor cut
+=====================================
+
+The first transistor cut was read cell by cell, its benches were run at tt and
+slow_cold, the tt response was fitted to the specification's transfer
+function, and the corners were worked by hand from the netlists and the kit's
+model cards. The findings with a failing case are listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - The tt response fits H(s) only with a parasitic pole near 2.8 f0 on
+       VO. The LSB is about 0.6 input units by count, yet K/A at f0 is 3.3
+       where the count gives 4.2, and the cell comments gave a wrong ratio.
+     - serious
+     - The comments now give the ratio by count. A block bench of one DAC
+       segment into the real VO load and a VO-node bench name the loss per
+       corner: not the VO pole (which adds about 1 %) but the 10 to 13
+       degrees of lag at the trim point, which set gm/C 13 % high (design
+       note 2.2). The LSB stays calibrated at tt, and the boost steps are
+       held at every corner.
+     - ``benches/blocks/dac_segment.sp`` and ``vo_node.sp``; ``ac`` rows
+       ``boost_steps`` and ``boost_top`` at every corner
+   * - R7
+     - No operating point away from tt: NaN from the band-gap core of
+       ``bias`` and the latch of ``code_in``, and from the HBT thermal
+       limiter at zero current.
+     - serious
+     - ``bias`` has no self-biased core (vcm is one VBE plus an rppd drop),
+       ``code_in`` has no latch, self-heating is off on every npn13G2, and
+       every operating point starts from a power-up transient at the same
+       corner (design notes 1.1 to 1.5).
+     - every bench at every corner; ``make blocks`` over itune 20 to 200 uA
+   * - R8
+     - A failed ``meas`` in the trim kept its old f90 and the bisection went
+       on with stale data.
+     - serious
+     - The trim is a secant search on ln(itune) against ln(f0) from 50 uA and
+       ends the run at the first step without a -90 degree crossing.
+     - ``tests/test_trim.py`` runs the trim on a deck that has no crossing
+   * - R9
+     - At slow_hot the trim sat near 137 uA and 5 % more node capacitance put
+       it at the 200 uA pin end; with the changes of R7 it reached 200 uA.
+     - serious
+     - R lower by 12 % in every unit by count; the slow_hot trim is now near
+       110 uA. THD at fast_cold was rerun and led to the input unit change of
+       design note 2.4.
+     - ``ac`` prints ``itune_ua`` at every corner; ``thd`` at fast_cold
+   * - R10
+     - At 2.75 V with the bias absent or the hold on, the CMFB sense HBTs
+       reach 1.8 to 1.9 V of VCE, the hold forward-biases base-collector
+       junctions, and the buffer follower reaches 1.6 V.
+     - serious
+     - NMOS cascodes on the CMFB sense collectors with their gate on vcas, a
+       ground-referenced level 0.6 V above vcm. The node hold is gone; 200
+       kOhm rest resistors tie V1, V2 and VO to a vdd divider, so no node
+       floats and no junction is driven, and the tail line is held off until
+       a copy of a load unit conducts. The late-current scenarios reach at
+       most 1.10 V; the supply ramp still reaches 1.63 V at fast_cold (open,
+       design note 4.1).
+     - ``vce`` scenarios ``ramp``, ``late_bias``, ``itune_first`` and
+       ``iref_first`` at every corner
+   * - R11
+     - One wildcard row in ``signoff/pending`` hid every row, also those met
+       at tt.
+     - serious
+     - Each open row stands by name with its best figure.
+     - the pending list that CI prints
+   * - M7
+     - The DC gain was A = 0.15 (-16.5 dB), so 200 mVppd gives 30 mVppd.
+     - minor
+     - Stated in the datasheet. The input unit change of design note 2.4
+       lowers A to about 0.09 (-21 dB at tt); a higher-gain mode is later
+       work.
+     - datasheet section 1
+   * - M8
+     - ``.ci/run`` on a clean clone took 109 minutes, most of it in failed
+       operating points running every fallback.
+     - minor
+     - Operating points no longer fail; a failed trim step ends the run.
+     - the time of ``.ci/run`` recorded in the README

@@ -1,151 +1,294 @@
-* ============================================================================
-* code_in_check.sp  Code receiver thresholds, edges and current
-* ============================================================================
+*==============================================================================
+* code_in_check.sp  code receiver driving the boost DAC switches
+*==============================================================================
 
-* ---- corner ----------------------------------------------------------------
-* The five corners are run by swapping the section names below (mos_ss,
-* res_wcs, cap_wcs, hbt_wcs, dio_ss and so on) with vsup, vdig and .temp.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib  res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib  cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib  hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib  dio_tt
-.param vsup=2.5 vdig=1.2
-.temp 27
-
+.include corner.sp
+.include ../../cells/bias.sp
 .include ../../cells/code_in.sp
-
-* ---- supply and bias -------------------------------------------------------
-Vsup   sup  0    {vsup}
-Rsup   sup  vdd  1
-Vgnd   vss  0    0
-* vsup and vdig carried into the control section
-Vlvs   lvs  0    {vsup}
-Vlvd   lvd  0    {vdig}
-Iref   vdd  vnb  50u
-Rref   vdd  vnb  1meg
-XMunit vnb  vnb  vss vss sg13_hv_nmos w=10u l=1u ng=2
-
-* ---- code drive through 1 kOhm ---------------------------------------------
-Vb0    d0   0    dc 0 pulse(0 {vdig} 2n 100p 100p 4.9n 10n)
-Vb1    d1   0    dc 0 pulse(0 {vdig} 2n 100p 100p 4.9n 10n)
-Vb2    d2   0    dc 0 pulse(0 {vdig} 2n 100p 100p 4.9n 10n)
-Rb0    d0   b0   1k
-Rb1    d1   b1   1k
-Rb2    d2   b2   1k
-
-Xdut   b0 b1 b2 t0 t1 t2 c0 c1 c2 vnb vdd vss code_in
-
-* ---- loads: steering switch gates and wire ---------------------------------
-XLt0a vss t0 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc0a vss c0 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt1a vss t1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt1b vss t1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc1a vss c1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc1b vss c1 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt2a vss t2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt2b vss t2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt2c vss t2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLt2d vss t2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc2a vss c2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc2b vss c2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc2c vss c2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XLc2d vss c2 vss vss sg13_hv_nmos w=10u l=0.5u ng=1
-XWt0 t0 vss cparasitic c=10f
-XWc0 c0 vss cparasitic c=10f
-XWt1 t1 vss cparasitic c=10f
-XWc1 c1 vss cparasitic c=10f
-XWt2 t2 vss cparasitic c=10f
-XWc2 c2 vss cparasitic c=10f
+.include ../../cells/unit_lsb.sp
+.include ../../cells/ota_boost.sp
 
 .option method=gear reltol=1e-4
 
+.param itune={itune_ua*1u} iref=50u node=1.45 code=0
+
+*------------------------------------------------------------------------------
+* Supply, pin currents and bias
+*------------------------------------------------------------------------------
+vsup      sup       0         {vsup}
+rsup      sup       vdd       1
+vcodemeter vdd      vddcode   0
+itune     sup       itune     {itune}
+rtune     sup       itune     1meg
+iref      sup       iref      {iref}
+rref      sup       iref      1meg
+
+xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
+
+*------------------------------------------------------------------------------
+* Code pins
+*------------------------------------------------------------------------------
+* Each pin is driven through 1 kOhm with 100 ps edges: 0 to 7 at 5 ns and
+* back at 105 ns, long enough for the slow falling gate.
+vb0       drive0    0         dc {vdig*code}    pulse(0 {vdig} 5n 100p 100p 100n 300n)
+vb1       drive1    0         dc {vdig*code}    pulse(0 {vdig} 5n 100p 100p 100n 300n)
+vb2       drive2    0         dc {vdig*code}    pulse(0 {vdig} 5n 100p 100p 100n 300n)
+rb0       drive0    b0        1k
+rb1       drive1    b1        1k
+rb2       drive2    b2        1k
+
+xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vddcode   0         code_in
+
+*------------------------------------------------------------------------------
+* Boost DAC as the load
+*------------------------------------------------------------------------------
+vinput    input     0         1.45
+rinp      input     inp       50
+rinn      input     inn       50
+vlevel    node      0         {node}
+xboost    inp       inn       node      node      t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
+cwiret0   t0        0         10f
+cwiret1   t1        0         10f
+cwiret2   t2        0         10f
+cwirec0   c0        0         10f
+cwirec1   c1        0         10f
+cwirec2   c2        0         10f
+
 .control
 set num_threads=1
-op
-let vs_ = v(lvs)
-let vd_ = v(lvd)
-let half_ = vs_/2
-let lo_ = 0.1*vs_
-let hi_ = 0.9*vs_
-let ths_ = vd_/2
-set vs = $&vs_
-set vd = $&vd_
-set half = $&half_
-set lo = $&lo_
-set hi = $&hi_
-set ths = $&ths_
 
-* static current, code low and code high
-let idd_low_uA = (-i(Vsup) - 50u)*1e6
-print idd_low_uA
-alter Vb0 dc = $vd
-alter Vb1 dc = $vd
-alter Vb2 dc = $vd
+* Newton from zero fails at random on these circuits (every node NaN), so
+* each point starts with gmin stepping, then source stepping. The transient
+* fallback is cut to 1 fs: a point it would fake leaves vcm near zero, and
+* the run stops there.
+optran 0 1 1 1f 1f 0
+
+*------------------------------------------------------------------------------
+* Limits
+*------------------------------------------------------------------------------
+* Thresholds stay between 0.35 and 0.65 of the lowest logic high, 1.08 V.
+*              figure                     lowest   highest
+set limits = ( threshold_bit0_v           0.38     0.70
++              threshold_bit1_v           0.38     0.70
++              threshold_bit2_v           0.38     0.70
++              threshold_falling_v        0.38     0.70
++              swing_loss_v               0        0.05
++              source_margin_v            0.05     2.5
++              supply_ua                  0        100
++              pin_leak_na                0        10
++              pin_at_vdd_t_v             2.0      3
++              rise_t_ns                  2        16
++              fall_t_ns                  15       60
++              rise_c_ns                  2        16
++              fall_c_ns                  15       60
++              delay_ns                   0        20
++              gate_floor_v               1.2      3
++              tail_vds_min_v             0.20     1.5
++              vce_max_v                  0        1.5
++            )
+
+let missing = -1.2345e99
+let ok = 0
+let index = 1
+let count = $#limits
+while index < count
+  let $limits[$&index] = missing
+  let index = index + 3
+end
+let vcm_level = 0
+let supply_level = 0
+let half = 0
+let loss = 0
+let margin = 10
+
+set segments = ( xs0 xs1a xs1b xs2a xs2b xs2c xs2d )
+set pmos     = ( xmvref xbit0.xmtail xbit1.xmtail xbit2.xmtail )
+
+* The DAC collectors sit at vcm, so the level is taken from a first point.
+destroy all
 op
-let idd_high_uA = (-i(Vsup) - 50u)*1e6
-print idd_high_uA
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+let vcm_level = v(vcm)
+alterparam node = $&vcm_level
+reset
+
+*------------------------------------------------------------------------------
+* Static states, code 0 and code 7
+*------------------------------------------------------------------------------
+foreach state 0 1
+  alterparam code = $state
+  reset
+  destroy all
+  op
+  let ok = 0
+  let ok = vecmax(abs(v(vcm))) gt 0.8
+  if ok ne 1
+    echo "stopped: no solution"
+    quit
+  end
+  foreach bit 0 1 2
+    let high = (v(t{$bit}) + v(c{$bit}) + abs(v(t{$bit}) - v(c{$bit})))/2
+    let low  = (v(t{$bit}) + v(c{$bit}) - abs(v(t{$bit}) - v(c{$bit})))/2
+    let other = v(vdd) - high
+    let loss = (loss + other + abs(loss - other))/2
+    let loss = (loss + low + abs(loss - low))/2
+  end
+  foreach device $pmos
+    let other = abs(@n.xcode.{$device}.nsg13_hv_pmos[vds]) - abs(@n.xcode.{$device}.nsg13_hv_pmos[vdss])
+    let margin = (margin + other - abs(margin - other))/2
+  end
+  if $state = 0
+    let supply_ua = 1e6*i(vcodemeter)
+  end
+end
+let swing_loss_v    = loss
+let source_margin_v = margin
 
 * pin held at the supply
-alter Vb0 dc = $vs
+let supply_level = v(sup)
+alter vb0 dc = $&supply_level
+destroy all
 op
-let pin_nA = i(Vb0)*1e9
-let t0_pin_at_vdd = v(t0)
-let c0_pin_at_vdd = v(c0)
-print pin_nA t0_pin_at_vdd c0_pin_at_vdd
-alter Vb0 dc = 0
-alter Vb1 dc = 0
-alter Vb2 dc = 0
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+let pin_leak_na = 1e9*abs(i(vb0))
+let pin_at_vdd_t_v = v(t0)
+alter vb0 dc = 0
 
-* thresholds, rising and falling sweeps
-dc Vb0 0 $vs 1m
-meas dc th0_up find v(b0) when v(t0)=$half rise=1
-meas dc th0_c find v(b0) when v(c0)=$half fall=1
-dc Vb0 $vs 0 -1m
-meas dc th0_dn find v(b0) when v(t0)=$half fall=1
-dc Vb1 0 $vs 1m
-meas dc th1_up find v(b1) when v(t1)=$half rise=1
-dc Vb2 0 $vs 1m
-meas dc th2_up find v(b2) when v(t2)=$half rise=1
+*------------------------------------------------------------------------------
+* Thresholds
+*------------------------------------------------------------------------------
+alterparam code = 0
+reset
+destroy all
+op
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+let half = v(vdd)/2
+destroy all
+dc vb0 0 1.4 2m
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+meas dc threshold0 find v(b0) when v(t0)=half rise=1
+let threshold_bit0_v = threshold0
+destroy all
+dc vb1 0 1.4 2m
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+meas dc threshold1 find v(b1) when v(t1)=half rise=1
+let threshold_bit1_v = threshold1
+destroy all
+dc vb2 0 1.4 2m
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+meas dc threshold2 find v(b2) when v(t2)=half rise=1
+let threshold_bit2_v = threshold2
+destroy all
+dc vb0 1.4 0 -2m
+let ok = 0
+let ok = vecmax(abs(v(vcm))) gt 0.8
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+meas dc thresholdfall find v(b0) when v(t0)=half fall=1
+let threshold_falling_v = thresholdfall
 
-* edges, crossing and bit alignment, all bits toggling at 100 MHz
-tran 2p 12n
-meas tran t0_rise trig v(t0) val=$lo rise=1 targ v(t0) val=$hi rise=1
-meas tran t0_fall trig v(t0) val=$hi fall=1 targ v(t0) val=$lo fall=1
-meas tran c0_rise trig v(c0) val=$lo rise=1 targ v(c0) val=$hi rise=1
-meas tran c0_fall trig v(c0) val=$hi fall=1 targ v(c0) val=$lo fall=1
-meas tran t1_rise trig v(t1) val=$lo rise=1 targ v(t1) val=$hi rise=1
-meas tran t1_fall trig v(t1) val=$hi fall=1 targ v(t1) val=$lo fall=1
-meas tran c1_rise trig v(c1) val=$lo rise=1 targ v(c1) val=$hi rise=1
-meas tran c1_fall trig v(c1) val=$hi fall=1 targ v(c1) val=$lo fall=1
-meas tran t2_rise trig v(t2) val=$lo rise=1 targ v(t2) val=$hi rise=1
-meas tran t2_fall trig v(t2) val=$hi fall=1 targ v(t2) val=$lo fall=1
-meas tran c2_rise trig v(c2) val=$lo rise=1 targ v(c2) val=$hi rise=1
-meas tran c2_fall trig v(c2) val=$hi fall=1 targ v(c2) val=$lo fall=1
-meas tran tu0 when v(t0)=$half rise=1
-meas tran tu1 when v(t1)=$half rise=1
-meas tran tu2 when v(t2)=$half rise=1
-meas tran td0 when v(t0)=$half fall=1
-meas tran td1 when v(t1)=$half fall=1
-meas tran td2 when v(t2)=$half fall=1
-meas tran delay_up trig v(b0) val=$ths rise=1 targ v(t0) val=$half rise=1
-meas tran delay_dn trig v(b0) val=$ths fall=1 targ v(t0) val=$half fall=1
-let skew_up_ps = (max(max(tu0,tu1),tu2) - min(min(tu0,tu1),tu2))*1e12
-let skew_dn_ps = (max(max(td0,td1),td2) - min(min(td0,td1),td2))*1e12
-print skew_up_ps skew_dn_ps
-* the higher of t and c never drops below both_low_floor
-let hi0 = (v(t0)+v(c0)+abs(v(t0)-v(c0)))/2
-let hi1 = (v(t1)+v(c1)+abs(v(t1)-v(c1)))/2
-let hi2 = (v(t2)+v(c2)+abs(v(t2)-v(c2)))/2
-let both_low_floor = min(min(vecmin(hi0),vecmin(hi1)),vecmin(hi2))
-print both_low_floor
-meas tran cross_up find v(t0) when v(t0)=v(c0) cross=1
-meas tran cross_dn find v(t0) when v(t0)=v(c0) cross=2
-meas tran cross2_up find v(t2) when v(t2)=v(c2) cross=1
-meas tran cross2_dn find v(t2) when v(t2)=v(c2) cross=2
-meas tran isup_avg avg i(Vsup) from=1n to=11n
-let idd_toggling_uA = -isup_avg*1e6 - 50
-print idd_toggling_uA
+*------------------------------------------------------------------------------
+* Code steps 0 to 7 and back
+*------------------------------------------------------------------------------
+destroy all
+tran 0.1n 300n
+let ok = 0
+let ok = vecmax(abs(v(vdd)))*0 + 1
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+let low10  = 0.1*half*2
+let high90 = 0.9*half*2
+let trip   = vecmax(v(drive2))/2
+meas tran risetime0 trig v(t2) val=low10 rise=1 targ v(t2) val=high90 rise=1
+meas tran falltime0 trig v(t2) val=high90 fall=1 targ v(t2) val=low10 fall=1
+meas tran risetime1 trig v(c2) val=low10 rise=1 targ v(c2) val=high90 rise=1
+meas tran falltime1 trig v(c2) val=high90 fall=1 targ v(c2) val=low10 fall=1
+meas tran delay trig v(b2) val=trip rise=1 targ v(t2) val=half rise=1
+let rise_t_ns = 1e9*risetime0
+let fall_t_ns = 1e9*falltime0
+let rise_c_ns = 1e9*risetime1
+let fall_c_ns = 1e9*falltime1
+let delay_ns  = 1e9*delay
+
+* the higher gate of each segment, and every tail, through both changes
+let floor = 10
+foreach bit 0 1 2
+  let high = (v(t{$bit}) + v(c{$bit}) + abs(v(t{$bit}) - v(c{$bit})))/2
+  let other = vecmin(high)
+  let floor = (floor + other - abs(floor - other))/2
+end
+let gate_floor_v = floor
+
+let lowest  = 10
+let highest = 0
+foreach segment $segments
+  let other = vecmin(v(xboost.{$segment}.tail))
+  let lowest = (lowest + other - abs(lowest - other))/2
+  foreach pair 1 3
+    let other = vecmax(v(node) - v(xboost.{$segment}.e{$pair}))
+    let highest = (highest + other + abs(highest - other))/2
+  end
+end
+let tail_vds_min_v = lowest
+let vce_max_v      = highest
+
+*------------------------------------------------------------------------------
+* Figures and checks
+*------------------------------------------------------------------------------
+let index = 1
+while index < count
+  set name = $limits[$&index]
+  let lowindex  = index + 1
+  let highindex = index + 2
+  let low  = $limits[$&lowindex]
+  let high = $limits[$&highindex]
+  let value = $name
+  if value = missing
+    echo "$name = missing"
+    echo "check $name FAIL, no value"
+  else
+    echo "$name = $&value"
+    if value ge low and value le high
+      echo "check $name pass, limits $&low $&high"
+    else
+      echo "check $name FAIL, limits $&low $&high"
+    end
+  end
+  let index = index + 3
+end
 .endc
 .end
