@@ -18,13 +18,6 @@
 .param ns_0ts=0 ns_0tn=0 ns_0tail=0 ns_1ats=0 ns_1atn=0 ns_1atail=0 ns_1bts=0 ns_1btn=0
 .param ns_1btail=0 ns_2ats=0 ns_2atn=0 ns_2atail=0 ns_2bts=0 ns_2btn=0 ns_2btail=0 ns_2cts=0
 .param ns_2ctn=0 ns_2ctail=0 ns_2dts=0 ns_2dtn=0 ns_2dtail=0
-.param ns_o11a1e1=0 ns_o11a1e2=0 ns_o11a1tail=0 ns_o11b1e1=0 ns_o11b1e2=0 ns_o11b1tail=0 ns_o11b2e1=0 ns_o11b2e2=0
-.param ns_o11b2tail=0 ns_o11b3e1=0 ns_o11b3e2=0 ns_o11b3tail=0 ns_o11b4e1=0 ns_o11b4e2=0 ns_o11b4tail=0 ns_o22a1e1=0
-.param ns_o22a1e2=0 ns_o22a1tail=0 ns_o22a2e1=0 ns_o22a2e2=0 ns_o22a2tail=0 ns_o22b1e1=0 ns_o22b1e2=0 ns_o22b1tail=0
-.param ns_o22b2e1=0 ns_o22b2e2=0 ns_o22b2tail=0 ns_o22b3e1=0 ns_o22b3e2=0 ns_o22b3tail=0 ns_o22b4e1=0 ns_o22b4e2=0
-.param ns_o22b4tail=0 ns_cm1e1=0 ns_cm1e2=0 ns_cm1e3=0 ns_cm1e4=0 ns_cm1t1=0 ns_cm1t2=0 ns_cm1xc=0
-.param ns_cm1cc=0 ns_cm2e1=0 ns_cm2e2=0 ns_cm2e3=0 ns_cm2e4=0 ns_cm2t1=0 ns_cm2t2=0 ns_cm2xc=0
-.param ns_cm2cc=0
 
 .nodeset v(xdut.v1p)={ns_on*ns_v1p}
 .nodeset v(xdut.v1n)={ns_on*ns_v1n}
@@ -101,52 +94,3 @@
 .nodeset v(xdut.xcore.xbst.xs2d.ts)={ns_on*ns_2dts}
 .nodeset v(xdut.xcore.xbst.xs2d.tn)={ns_on*ns_2dtn}
 .nodeset v(xdut.xcore.xbst.xs2d.tail)={ns_on*ns_2dtail}
-.nodeset v(xdut.xcore.xo11.xa1.e1)={ns_on*ns_o11a1e1}
-.nodeset v(xdut.xcore.xo11.xa1.e2)={ns_on*ns_o11a1e2}
-.nodeset v(xdut.xcore.xo11.xa1.tail)={ns_on*ns_o11a1tail}
-.nodeset v(xdut.xcore.xo11.xb1.e1)={ns_on*ns_o11b1e1}
-.nodeset v(xdut.xcore.xo11.xb1.e2)={ns_on*ns_o11b1e2}
-.nodeset v(xdut.xcore.xo11.xb1.tail)={ns_on*ns_o11b1tail}
-.nodeset v(xdut.xcore.xo11.xb2.e1)={ns_on*ns_o11b2e1}
-.nodeset v(xdut.xcore.xo11.xb2.e2)={ns_on*ns_o11b2e2}
-.nodeset v(xdut.xcore.xo11.xb2.tail)={ns_on*ns_o11b2tail}
-.nodeset v(xdut.xcore.xo11.xb3.e1)={ns_on*ns_o11b3e1}
-.nodeset v(xdut.xcore.xo11.xb3.e2)={ns_on*ns_o11b3e2}
-.nodeset v(xdut.xcore.xo11.xb3.tail)={ns_on*ns_o11b3tail}
-.nodeset v(xdut.xcore.xo11.xb4.e1)={ns_on*ns_o11b4e1}
-.nodeset v(xdut.xcore.xo11.xb4.e2)={ns_on*ns_o11b4e2}
-.nodeset v(xdut.xcore.xo11.xb4.tail)={ns_on*ns_o11b4tail}
-.nodeset v(xdut.xcore.xo22.xa1.e1)={ns_on*ns_o22a1e1}
-.nodeset v(xdut.xcore.xo22.xa1.e2)={ns_on*ns_o22a1e2}
-.nodeset v(xdut.xcore.xo22.xa1.tail)={ns_on*ns_o22a1tail}
-.nodeset v(xdut.xcore.xo22.xa2.e1)={ns_on*ns_o22a2e1}
-.nodeset v(xdut.xcore.xo22.xa2.e2)={ns_on*ns_o22a2e2}
-.nodeset v(xdut.xcore.xo22.xa2.tail)={ns_on*ns_o22a2tail}
-.nodeset v(xdut.xcore.xo22.xb1.e1)={ns_on*ns_o22b1e1}
-.nodeset v(xdut.xcore.xo22.xb1.e2)={ns_on*ns_o22b1e2}
-.nodeset v(xdut.xcore.xo22.xb1.tail)={ns_on*ns_o22b1tail}
-.nodeset v(xdut.xcore.xo22.xb2.e1)={ns_on*ns_o22b2e1}
-.nodeset v(xdut.xcore.xo22.xb2.e2)={ns_on*ns_o22b2e2}
-.nodeset v(xdut.xcore.xo22.xb2.tail)={ns_on*ns_o22b2tail}
-.nodeset v(xdut.xcore.xo22.xb3.e1)={ns_on*ns_o22b3e1}
-.nodeset v(xdut.xcore.xo22.xb3.e2)={ns_on*ns_o22b3e2}
-.nodeset v(xdut.xcore.xo22.xb3.tail)={ns_on*ns_o22b3tail}
-.nodeset v(xdut.xcore.xo22.xb4.e1)={ns_on*ns_o22b4e1}
-.nodeset v(xdut.xcore.xo22.xb4.e2)={ns_on*ns_o22b4e2}
-.nodeset v(xdut.xcore.xo22.xb4.tail)={ns_on*ns_o22b4tail}
-.nodeset v(xdut.xcore.xcm1.e1)={ns_on*ns_cm1e1}
-.nodeset v(xdut.xcore.xcm1.e2)={ns_on*ns_cm1e2}
-.nodeset v(xdut.xcore.xcm1.e3)={ns_on*ns_cm1e3}
-.nodeset v(xdut.xcore.xcm1.e4)={ns_on*ns_cm1e4}
-.nodeset v(xdut.xcore.xcm1.t1)={ns_on*ns_cm1t1}
-.nodeset v(xdut.xcore.xcm1.t2)={ns_on*ns_cm1t2}
-.nodeset v(xdut.xcore.xcm1.xc)={ns_on*ns_cm1xc}
-.nodeset v(xdut.xcore.xcm1.cc)={ns_on*ns_cm1cc}
-.nodeset v(xdut.xcore.xcm2.e1)={ns_on*ns_cm2e1}
-.nodeset v(xdut.xcore.xcm2.e2)={ns_on*ns_cm2e2}
-.nodeset v(xdut.xcore.xcm2.e3)={ns_on*ns_cm2e3}
-.nodeset v(xdut.xcore.xcm2.e4)={ns_on*ns_cm2e4}
-.nodeset v(xdut.xcore.xcm2.t1)={ns_on*ns_cm2t1}
-.nodeset v(xdut.xcore.xcm2.t2)={ns_on*ns_cm2t2}
-.nodeset v(xdut.xcore.xcm2.xc)={ns_on*ns_cm2xc}
-.nodeset v(xdut.xcore.xcm2.cc)={ns_on*ns_cm2cc}

@@ -3,14 +3,14 @@
 *==============================================================================
 * Control lines. Newton iteration from zero fails at random codes and corners
 * (every node NaN), while a power-up transient settles everywhere, so each
-* operating point starts 1.2 us into a 100 ns ramp of vdd, itune and iref,
+* operating point starts from the end of a 100 ns ramp of vdd, itune and iref,
 * which itself starts from the trivial dead state.
 * Leaves the circuit reset with the ns_* guesses of benches/nodesets.sp set.
 
 alterparam powerup = 1
 alterparam ns_on = 0
 reset
-tran 5n 1.2u
+tran 2n 1.5u
 let pu_end = length(time) - 1
 let ns_value = v(xdut.v1p)[pu_end]
 alterparam ns_v1p = $&ns_value
@@ -162,104 +162,6 @@ let ns_value = v(xdut.xcore.xbst.xs2d.tn)[pu_end]
 alterparam ns_2dtn = $&ns_value
 let ns_value = v(xdut.xcore.xbst.xs2d.tail)[pu_end]
 alterparam ns_2dtail = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xa1.e1)[pu_end]
-alterparam ns_o11a1e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xa1.e2)[pu_end]
-alterparam ns_o11a1e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xa1.tail)[pu_end]
-alterparam ns_o11a1tail = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb1.e1)[pu_end]
-alterparam ns_o11b1e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb1.e2)[pu_end]
-alterparam ns_o11b1e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb1.tail)[pu_end]
-alterparam ns_o11b1tail = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb2.e1)[pu_end]
-alterparam ns_o11b2e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb2.e2)[pu_end]
-alterparam ns_o11b2e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb2.tail)[pu_end]
-alterparam ns_o11b2tail = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb3.e1)[pu_end]
-alterparam ns_o11b3e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb3.e2)[pu_end]
-alterparam ns_o11b3e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb3.tail)[pu_end]
-alterparam ns_o11b3tail = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb4.e1)[pu_end]
-alterparam ns_o11b4e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb4.e2)[pu_end]
-alterparam ns_o11b4e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo11.xb4.tail)[pu_end]
-alterparam ns_o11b4tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa1.e1)[pu_end]
-alterparam ns_o22a1e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa1.e2)[pu_end]
-alterparam ns_o22a1e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa1.tail)[pu_end]
-alterparam ns_o22a1tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa2.e1)[pu_end]
-alterparam ns_o22a2e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa2.e2)[pu_end]
-alterparam ns_o22a2e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xa2.tail)[pu_end]
-alterparam ns_o22a2tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb1.e1)[pu_end]
-alterparam ns_o22b1e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb1.e2)[pu_end]
-alterparam ns_o22b1e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb1.tail)[pu_end]
-alterparam ns_o22b1tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb2.e1)[pu_end]
-alterparam ns_o22b2e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb2.e2)[pu_end]
-alterparam ns_o22b2e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb2.tail)[pu_end]
-alterparam ns_o22b2tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb3.e1)[pu_end]
-alterparam ns_o22b3e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb3.e2)[pu_end]
-alterparam ns_o22b3e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb3.tail)[pu_end]
-alterparam ns_o22b3tail = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb4.e1)[pu_end]
-alterparam ns_o22b4e1 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb4.e2)[pu_end]
-alterparam ns_o22b4e2 = $&ns_value
-let ns_value = v(xdut.xcore.xo22.xb4.tail)[pu_end]
-alterparam ns_o22b4tail = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.e1)[pu_end]
-alterparam ns_cm1e1 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.e2)[pu_end]
-alterparam ns_cm1e2 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.e3)[pu_end]
-alterparam ns_cm1e3 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.e4)[pu_end]
-alterparam ns_cm1e4 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.t1)[pu_end]
-alterparam ns_cm1t1 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.t2)[pu_end]
-alterparam ns_cm1t2 = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.xc)[pu_end]
-alterparam ns_cm1xc = $&ns_value
-let ns_value = v(xdut.xcore.xcm1.cc)[pu_end]
-alterparam ns_cm1cc = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.e1)[pu_end]
-alterparam ns_cm2e1 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.e2)[pu_end]
-alterparam ns_cm2e2 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.e3)[pu_end]
-alterparam ns_cm2e3 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.e4)[pu_end]
-alterparam ns_cm2e4 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.t1)[pu_end]
-alterparam ns_cm2t1 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.t2)[pu_end]
-alterparam ns_cm2t2 = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.xc)[pu_end]
-alterparam ns_cm2xc = $&ns_value
-let ns_value = v(xdut.xcore.xcm2.cc)[pu_end]
-alterparam ns_cm2cc = $&ns_value
 alterparam powerup = 0
 alterparam ns_on = 1
 reset

@@ -9,23 +9,14 @@
 *------------------------------------------------------------------------------
 * A plain diode: the trim sets itune for the pole frequency, so the absolute
 * tail current needs no better than a few percent.
-xrtune  itune         vtnref        vss                         rppd         w=2u    l=2u                                            ; pin isolation
-xmtref  vtnref        vtnref        vss           vss           sg13_hv_nmos w=20u   l=1u    ng=4  as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  ; half tail unit
-xrtail  vtnref        vtn           vss                         rppd         w=1u    l=39u                                           ; 10 kOhm, lets the hold pull vtn
+xrtune  itune         vtn           vss                         rppd         w=2u    l=2u                                            ; pin isolation
+xmtref  vtn           vtn           vss           vss           sg13_hv_nmos w=20u   l=1u    ng=4  as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  ; half tail unit
 xcvtn   vtn           vss                                       cap_cmim     w=20u   l=20u                                           ; 0.6 pF, tail noise
-
-* Tails that start before the loads pull V1 down and V2 past 1.5 V of VCE, so
-* the tail line is held at ground until a copy of a load unit conducts.
-xmdetp  detect        vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit copy
-xmdetn  detect        detect        vss           vss           sg13_hv_nmos w=2u    l=1u    ng=1  as=0.68p   ad=0.68p   ps=4.68u   pd=4.68u   ; diode
-xmrel   hold          detect        vss           vss           sg13_hv_nmos w=4u    l=1u    ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; releases the hold
-xmholdp hold          vss           vdd           vdd           sg13_hv_pmos w=0.5u  l=20u   ng=1  as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u   ; weak pull-up
-xmhold  vtn           hold          vss           vss           sg13_hv_nmos w=10u   l=0.5u  ng=2  as=3.4p    ad=1.9p    ps=21.36u  pd=10.76u  ; holds the tails off
 
 *------------------------------------------------------------------------------
 * PMOS load reference
 *------------------------------------------------------------------------------
-xmsink  sinkdrain     vtnref        vss           vss           sg13_hv_nmos w=20u   l=1u    ng=4  as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  ; itune copy
+xmsink  sinkdrain     vtn           vss           vss           sg13_hv_nmos w=20u   l=1u    ng=4  as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  ; itune copy
 xmsinkc vpb           vcm           sinkdrain     vss           sg13_hv_nmos w=20u   l=0.5u  ng=4  as=5.3p    ad=3.8p    ps=32.12u  pd=21.52u  ; drain near the tails' VDS
 xmload1 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit
 xmload2 vpb           vpb           vdd           vdd           sg13_hv_pmos w=4u    l=0.5u  ng=1  as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u   ; load unit
@@ -53,7 +44,7 @@ xmlvb   vcas          levelgate     vdd           vdd           sg13_hv_pmos w=8
 xrcas   vcas          vcm           vss                         rppd         w=1u    l=23.2u                                         ; 6 kOhm, 0.6 V
 xrvcm   vcm           vbe           vss                         rppd         w=1u    l=23.2u                                         ; 6 kOhm, 0.6 V
 xqvbe   vbe           vbe           vss           vss           npn13G2      Nx=1 selft=0                                          ; diode, 100 uA
-xcvcm   vcm           vss                                       cap_cmim     w=26u   l=26u                                           ; 1 pF, up within 20 ns
+xcvcm   vcm           vss                                       cap_cmim     w=50u   l=50u                                           ; output decoupling
 xcvcas  vcas          vss                                       cap_cmim     w=20u   l=20u                                           ; gate decoupling
 
 *------------------------------------------------------------------------------

@@ -24,10 +24,11 @@ state (tt, code 0, itune 50 uA: VO 1.40777 V at the end of the ramp and
 1.40777 V from Newton). The circuit has one operating point there and the
 simulator fails to reach it from zero, so every bench now takes its operating
 point from ``benches/powerup.sp``: a 100 ns ramp of vdd, itune, iref and the
-input level, 1.1 us of settling, and the end state as nodesets of 126 nodes
+input level, 1.4 us of settling, and the end state as nodesets of 90 nodes
 (``benches/nodesets.sp``) for the Newton solution that follows. Nodesets on
-30 nodes were not enough, and with 90 an operating point at slow_hot still
-fell back to ngspice's transient solution now and then.
+30 nodes were not enough. At slow_hot an operating point still falls back to
+ngspice's transient solution now and then, which then settles from the
+nodeset state (signoff notes it).
 
 1.2 Dead state singular at -20 C
 --------------------------------
@@ -45,9 +46,8 @@ default of 10 iterations cut the step to nothing.
 The first bias cell made vcm = 1.45 V with a band-gap core, a shunt regulator,
 a start-up circuit and a hold logic on the two currents. The operating point
 failed inside it at every corner ("trouble with xq1", the core device). The
-cell now has no self-biased part: vtn is a plain diode on the itune pin (with
-the tail hold of 4.1 behind 10 kOhm), vpb a PMOS diode fed by a cascoded itune
-copy, vnb a diode on iref, and vcm is one
+cell now has no self-biased part: vtn is a plain diode on the itune pin, vpb a
+PMOS diode fed by a cascoded itune copy, vnb a diode on iref, and vcm is one
 VBE plus 0.6 V from a 100 uA iref branch. A VBE multiplier tried first for vcm
 is a local shunt loop; its power-up transient failed at the cold corners
 ("trouble with xqvbe"), and a plain diode plus rppd drop replaced it. vcm is
@@ -180,14 +180,16 @@ arrive late. The attempts, each a ``vce`` run of the four bias scenarios:
    of 3.7 pF: the both-late case fell to 1.12 V, but the ramp rose to 1.55 V
    at tt and iref-last reached 1.63 V at fast_cold.
 4. The hold released by a copy of a load unit, so the tails start when the
-   loads conduct; the itune copy for vpb takes the diode before the hold. The
-   late-current scenarios are now at most 1.10 V at tt and 0.99 V at
-   fast_cold, and the supply ramp with both currents present gives 1.46 V at
-   tt and 1.63 V at fast_cold.
+   loads conduct: the late-current scenarios fell to 1.10 V at tt and
+   0.99 V at fast_cold, the supply ramp stayed at 1.46 V at tt and 1.63 V at
+   fast_cold, and at slow_cold the trim found no pole and the common mode
+   settled in 2.85 us (a whole CI run). The hold was taken out again.
 
-The supply-ramp case stays open. V1 carries the input unit, whose base is
-driven from the start, so it lags V2 at every ramp; a clamp between V2 and V1
-would act under overload too.
+Attempts 2 to 4 were runs on copies of the cell; the cell is as after
+attempt 1. The case stays open with 1.65 V at fast_cold (itune arriving
+first) as its worst figure. V1 carries the input unit, whose base is driven
+from the start, so it lags V2, and a clamp between V2 and V1 would act under
+overload too.
 
 4.2 CMFB sense collectors at 1.6 V
 ----------------------------------

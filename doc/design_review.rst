@@ -166,10 +166,8 @@ model cards. The findings with a failing case are listed in the next table.
      - NMOS cascodes on the CMFB sense collectors with their gate on vcas, a
        ground-referenced level 0.6 V above vcm. The node hold is gone; 200
        kOhm rest resistors tie V1, V2 and VO to a vdd divider, so no node
-       floats and no junction is driven, and the tail line is held off until
-       a copy of a load unit conducts. The late-current scenarios reach at
-       most 1.10 V; the supply ramp still reaches 1.63 V at fast_cold (open,
-       design note 4.1).
+       floats and no junction is driven. The bias scenarios still reach
+       1.65 V at fast_cold (open, design note 4.1).
      - ``vce`` scenarios ``ramp``, ``late_bias``, ``itune_first`` and
        ``iref_first`` at every corner
    * - R11
