@@ -18,7 +18,9 @@ numerator:
 On the jw axis the numerator is real and positive, so the boost changes the
 gain at f0 and leaves its phase at -90 degrees. The boost at f0 over the DC
 gain is 20 log10(1 + K/A). The 3-bit code sets K/A = 3.3 code / 7, so the
-boost steps from 0 dB to 12.67 dB. The DC gain A is 0.15.
+boost steps from 0 dB to 12.67 dB. The DC gain A is about 0.09 (-21 dB at tt),
+so 200 mVppd at the input gives about 18 mVppd at the output at low
+frequency.
 
 2. Pins
 =======
@@ -45,7 +47,8 @@ The pins are listed in the next table.
      - boost code, 1.2 V CMOS, tolerant to vdd
    * - itune
      - current input
-     - 20 to 200 uA into the pin, about 50 uA at typical, sets every gm
+     - 20 to 200 uA into the pin, sets every gm; trimmed values run from
+       24 uA (fast_cold) over 45 uA (tt) to 112 uA (slow_hot)
    * - iref
      - current input
      - 50 uA into the pin, sets the fixed currents
@@ -57,11 +60,12 @@ The pins are listed in the next table.
 ---------
 
 Every gm is a count of one replica unit: an npn13G2 pair with rppd
-degeneration R in each emitter and a tail of Iu = 2 itune. With R = 2 re at
-the nominal current (u = R Ie / VT = 2), one unit has gm_u = 1/(R + re). Units
-with the same product R Ie have exactly proportional gm, so half and quarter
-units use 2R at Iu/2 and 4R at Iu/4. The input unit carries 2R at Iu, 0.6 gm_u
-at u = 2. The next table gives the groups.
+degeneration R = 0.91 kOhm in each emitter and a tail of Iu = 2 itune. One
+unit has gm_u = 1/(R + re), with u = R Ie / VT near 1.6 at the typical trim.
+Units with the same product R Ie have exactly proportional gm, so half and
+quarter units use 2R at Iu/2 and 4R at Iu/4. The input unit carries 4R at Iu,
+0.36 gm_u at u = 1.5, because it takes the full-scale input undivided. The
+next table gives the groups.
 
 .. list-table::
    :header-rows: 1
@@ -73,7 +77,7 @@ at u = 2. The next table gives the groups.
    * - OTA11 A
      - vin
      - 1 input unit
-     - A gm, A = 0.15
+     - A gm, A = 0.09
    * - OTA11 B
      - VO
      - 4
@@ -99,9 +103,13 @@ at u = 2. The next table gives the groups.
      - 1, 2 and 4 LSB segments, each a signal and a null pair
      - K gm
 
-The LSB segment is a pair at Iu/2 with 3.2 R. Its gm over the input unit
-moves by about 2.5 % for u from 1.2 to 6.9, so K/A follows process,
-temperature and itune.
+The LSB segment is a pair at Iu/2 with 6.3 R, 0.60 input units by count. Its
+gm over the input unit moves by about 2 % for u from 0.8 to 3.2 (fast_cold to
+slow_hot), so K/A follows process, temperature and itune. At f0 the boost is
+about 22 % below the count, because the trim sets -90 degrees at the output,
+where the buffer lag, the pair phase and the coupling of the off segments add
+10 to 13 degrees; the trim then sets gm/C about 13 % above 400 MHz. The LSB
+degeneration is set at tt for K/A = 3.3 at code 7.
 
 3.2 Boost DAC and code receiver
 -------------------------------
@@ -118,11 +126,14 @@ segment conduct through a change.
 ------------------------
 
 V1, V2 and VO each have a differential-pair common-mode loop that sets a
-controlled fifth of the PMOS load current. The fixed four fifths come from
-the PMOS load line vpb, which is referenced to vdd. Tails, VCM (a band-gap
-reference at 1.45 V) and the cascode levels are referenced to vss. A hold
-signal pulls V1, V2 and VO down through weak NMOS devices until both bias
-currents flow.
+controlled fifth of the PMOS load current. Its sense collectors are cascoded
+by hv NMOS devices on vcas. The fixed four fifths come from the PMOS load line
+vpb, which is referenced to vdd. The tails, vcm and vcas are referenced to
+vss: vtn is a diode on the itune pin, vcm is one VBE plus 0.6 V from a 100 uA
+iref branch (1.30 V at fast_hot to 1.41 V at slow_cold), and vcas is 0.6 V
+above vcm. Nothing in the bias is self-biased, so there is no start-up
+circuit. Before either current flows, 200 kOhm resistors tie V1, V2 and VO to
+a vdd divider at 0.58 vdd, so no collector floats towards vdd.
 
 3.4 Output
 ----------
@@ -135,72 +146,134 @@ about VCM +- 0.2 V.
 4. Performance
 ==============
 
-The next table gives the typical figures. They are schematic simulations by
-`signoff sim` of the named bench at the tt corner; no layout is drawn yet.
+The next table gives each figure over the five corners, from one ``signoff
+run signoff/boost_biquad.toml`` on the schematic. The range runs from the best
+to the worst corner, and the corner named is the worst. The supply rejection
+is taken over 20 fixed-seed mismatch samples at tt, the power at tt alone.
+The vce bench gave no value at slow_hot, where its own trim failed.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Typical
+     - Range
+     - Worst corner
      - Limit
      - Bench
    * - pole frequency error after trim
-     - 0.02 %
+     - 0.009 to 0.18 %
+     - fast_hot
      - 5 %
      - ``ac``
    * - trimmed itune
-     - 49.8 uA
+     - 24 to 112 uA
+     - fast_cold, slow_hot
      - 20 to 200 uA
      - ``ac``
    * - top-code boost
-     - 12.71 dB
+     - 12.41 to 12.85 dB
+     - slow_hot
      - at least 12 dB
      - ``ac``
+   * - smallest boost step
+     - 1.00 dB
+     - slow_hot
+     - at least 0.01 dB
+     - ``ac``
    * - boost steps against the transfer function
-     - 0.11 dB
-     - 1 dB
+     - 0.02 dB (tt) to 0.26 dB
+     - slow_hot
+     - 1 dB at tt, 1.5 dB
      - ``ac``
    * - phase spread at 400 MHz
-     - 3.8 deg
+     - 5.5 to 6.6 deg
+     - slow_cold
      - 10 deg
      - ``ac``
    * - THD, 200 mVppd at 50 MHz, code 7
-     - -51.3 dBc
+     - -84.6 to -46.8 dBc
+     - fast_cold
      - -36 dBc
      - ``thd``
+   * - supply rejection at 100 MHz, worst code, 20 samples
+     - 59.5 to 71.5 dB
+     - tt
+     - 35 dB
+     - ``psrr``
    * - supply power, code 7
-     - 10.1 mW
+     - 8.94 mW
+     - tt
      - 25 mW
      - ``power``
    * - least CMFB phase margin
-     - 75.3 deg
+     - 75.4 to 91.8 deg
+     - fast_cold
      - 50 deg
      - ``cmfb``
    * - output noise, 10 MHz to 1 GHz (estimate from .noise)
-     - 387 uV rms
+     - 334 to 411 uV rms
+     - slow_hot
      - 1500 uV rms (stretch)
      - ``noise``
    * - VO common-mode move on a code step 0 to 7 and back
-     - 23 mV
+     - 20 to 58 mV
+     - fast_cold
      - 100 mV
      - ``code_step``
    * - 400 MHz gain after a 1 Vppd burst, against ac
-     - 0.17 dB
+     - 0.01 to 0.55 dB
+     - fast_cold
      - 1 dB
      - ``overload``
    * - common-mode settling after power-up, four orders
-     - 351 ns
+     - 77 to 98 ns
+     - slow_hot
      - 2000 ns
      - ``startup``
+   * - smallest tail VDS at the trim, code 7
+     - 0.30 to 0.61 V
+     - slow_hot
+     - 0.2 V
+     - ``ac``
+   * - largest npn13G2 VCE, bias scenarios
+     - 1.25 to 1.65 V, missed
+     - fast_cold
+     - 1.5 V
+     - ``vce``
 
-At the other four corners the operating point still fails at some codes and
-trim steps, so no figure is given there. The supply rejection over its 20
-mismatch samples and the largest VCE have no finished run yet. Every open row
-is listed in ``signoff/pending``.
+THD is lowest at fast_cold, where the trimmed tune current is lowest and the
+degeneration carries the least voltage. Every open figure is listed in
+``signoff/pending``.
 
-5. Changes from the original bipolar design
-============================================
+5. Layout of the core
+=====================
+
+OTA34, the VO common-mode amplifier and C2 are drawn as one cell,
+``ota34_core``, by ``layout/ota34_core.py`` (``make layout``). It is
+107.4 um by 85.3 um (9163 um2). The twelve unit pairs sit in two rows on
+either side of a bus channel, each row ordered V2, VO, V2, V2, VO, V2, so both
+groups share one centroid. C2 is four units in v2p, v2n, v2n, v2p order. The
+extracted wiring capacitance is 560 fF in all, 91.9 and 91.0 fF on vop and
+von. The next table gives the results of ``signoff run
+signoff/ota34_core.toml``, extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck of the kit
+     - no violation
+   * - LVS
+     - 80 devices and 12 ports match
+   * - VO common-mode phase margin, core loaded by the biquad
+     - 61.7 deg (fast_cold) to 97.6 deg (slow_hot), limit 50 deg
+
+The whole biquad is still judged with the core's schematic; its rows on the
+extracted core are open. The layout is shown in ``doc/ota34_core_layout.png``.
+
+6. Changes from the original bipolar design
+===========================================
 
 The original design is the bipolar boost biquad of the paper on the fully
 balanced boost g_m-C biquad with current injection (sections 2 and 3). The
@@ -215,17 +288,21 @@ changes and their reasons are listed in the next table.
      - the boost then equals 1 + K/A at f0
    * - node scaling gm3 = 2 gm, gm2 = gm/2
      - keeps V2 small at full scale and 400 MHz
-   * - input units with 2R, A = 0.15
-     - THD at fast_cold and linear VO at 400 MHz full scale
+   * - input unit with 4R, A = 0.09
+     - THD at fast_cold, where the trimmed current is lowest, and a linear VO
+       at 400 MHz full scale
    * - segmented DAC with null pairs
      - constant VO current at every code, no common-mode step
    * - code receiver in the vdd domain, starved drivers
      - 1.2 V logic steers hv switches, and the switches overlap
-   * - hv PMOS loads with a CMFB on each node
-     - supply rejection, with load gates referenced to vdd
-   * - rppd degeneration
-     - TC of 170 ppm/K against 3100 ppm/K for rsil
+   * - hv PMOS loads with a CMFB on each node, cascoded sense collectors
+     - supply rejection with load gates referenced to vdd, and sense VCE
+       below 1.5 V at 2.75 V
+   * - rppd degeneration, R lowered to 0.91 kOhm
+     - TC of 170 ppm/K against 3100 ppm/K for rsil, and trim room at slow_hot
+   * - vcm from one VBE plus an rppd drop
+     - no self-biased core, and tail headroom that follows VBE
    * - VO clamp
      - bounds VO and VCE on overload
    * - emitter followers with hv NMOS cascodes
-     - every npn13G2 VCE below 1.5 V
+     - every npn13G2 VCE below 1.5 V in steady state

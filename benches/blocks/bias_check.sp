@@ -11,8 +11,8 @@
 
 .option method=gear reltol=1e-4
 
-.param ramp=0 currents=1 t_ramp=100n
-.param itune={itune_ua*1u} iref=50u node=1.45
+.param ramp=0 currents=1 late=0 t_ramp=100n t_late=300n
+.param itune={itune_ua*1u} iref=50u input=1.45
 
 *------------------------------------------------------------------------------
 * Supply, pin currents and signal-node level
@@ -22,10 +22,11 @@
 vsup      sup       0         dc {vsup}         pwl(0 {vsup*(1-ramp)} {t_ramp} {vsup})
 rsup      sup       vdd       1
 
-itune     sup       tunefeed  {itune*currents}
+* With late = 1 both currents arrive over t_ramp from t_late, after the supply.
+itune     sup       tunefeed  dc {itune*currents} pwl(0 {itune*currents*(1-late)} {t_late} {itune*currents*(1-late)} {t_late+t_ramp} {itune*currents})
 rtune     sup       tunefeed  1meg
 vtunepin  tunefeed  itune     0
-iref      sup       reffeed   {iref*currents}
+iref      sup       reffeed   dc {iref*currents}  pwl(0 {iref*currents*(1-late)} {t_late} {iref*currents*(1-late)} {t_late+t_ramp} {iref*currents})
 rref      sup       reffeed   1meg
 vrefpin   reffeed   iref      0
 
@@ -34,9 +35,9 @@ rtunebare sup       tunebare  1meg
 irefbare  sup       refbare   {iref*currents}
 rrefbare  sup       refbare   1meg
 
-* signal nodes, held at their level by the common-mode loops
-vnode     node      0         dc {node}         pwl(0 {node*(1-ramp)} {t_ramp} {node})
-vinput    input     0         dc {node}         pwl(0 {node*(1-ramp)} {t_ramp} {node})
+* signal nodes at vcm, where the common-mode loops hold them, and the input
+enode     node      0         vcm       0         1
+vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
 
@@ -141,6 +142,8 @@ set limits = ( tail_ratio_vds030          1.80     2.20
 +              level_source_margin_v      0.05     2.5
 +              diode_vce_v                0.30     1.50
 +              ramp_vce_max_v             0.00     1.50
++              late_tail_start_ns         0        1000
++              late_vtn_error_mv          0        10
 +              ramp_vtn_overshoot_mv      0        50
 +              ramp_settle_ns             0        500
 +              ramp_final_offset_mv       0        10
@@ -151,7 +154,8 @@ set limits = ( tail_ratio_vds030          1.80     2.20
 * every figure starts missing
 let missing = -1.2345e99
 let ok = 0
-let vcm_level = 0
+let tail_op   = 0
+let vtn_op    = 0
 let index = 1
 let count = $#limits
 while index < count
@@ -162,18 +166,6 @@ end
 *------------------------------------------------------------------------------
 * Operating point
 *------------------------------------------------------------------------------
-* The signal nodes sit at vcm, so their level is taken from a first point.
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
-end
-let vcm_level = v(vcm)
-alterparam node = $&vcm_level
-reset
 destroy all
 op
 let ok = 0
@@ -187,6 +179,8 @@ let iref_a    = i(vrefpin)
 let tail_ratio_vds030 = -i(vprobe030)/itune_a
 let tail_ratio_vds045 = -i(vprobe045)/itune_a
 let tail_ratio_vds060 = -i(vprobe060)/itune_a
+let tail_op = -i(vprobe045)
+let vtn_op  = v(vtn)
 let tail_margin_vds030 = @n.xprobe030.nsg13_hv_nmos[vds] - @n.xprobe030.nsg13_hv_nmos[vdss]
 let load_ratio  = 5*i(vprobepb)/itune_a
 let fixed_ratio = -i(vprobenb)/iref_a
@@ -238,8 +232,33 @@ let ramp_settle_ns = (settle + abs(settle))/2
 let ramp_final_offset_mv = 1000*abs(v(vcm)[last] - vcm_v)
 
 *------------------------------------------------------------------------------
+* Currents after the supply
+*------------------------------------------------------------------------------
+* The tail line must come up to its operating point within a microsecond of
+* the currents; a line that stays down is a second stable state of the cell.
+alterparam late=1
+reset
+destroy all
+tran 1n 2.4u
+let ok = 0
+let ok = vecmax(abs(v(vdd)))*0 + 1
+if ok ne 1
+  echo "stopped: no solution"
+  quit
+end
+let last = length(time) - 1
+
+* tail at 90 %, counted from the pin currents at 90 % (390 ns)
+let tail = -i(vprobe045)
+let tail_most = 0.9*tail_op
+meas tran tail_done when tail=tail_most rise=1
+let late_tail_start_ns = 1e9*tail_done - 390
+let late_vtn_error_mv  = 1000*abs(v(vtn)[last] - vtn_op)
+
+*------------------------------------------------------------------------------
 * Supply ramp without the currents
 *------------------------------------------------------------------------------
+alterparam late=0
 alterparam currents=0
 reset
 destroy all

@@ -8,7 +8,7 @@
 
 .option method=gear reltol=1e-4
 
-.param itune={itune_ua*1u} iref=50u node=1.45 rest=1.45 drive=0
+.param itune={itune_ua*1u} iref=50u drive=0
 .param ramp=0 currents=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
@@ -26,10 +26,10 @@ xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       
 *------------------------------------------------------------------------------
 * VO source
 *------------------------------------------------------------------------------
-* VO is driven through the 1/gm of the OTA34 VO group, at the level its loop
-* holds (vcm), or at vrest when the currents are off. drive moves the two
-* sides apart for the clamp.
-vlevel    level     0         dc {node}         pwl(0 {node*(1-ramp)} {t_ramp} {node})
+* VO is driven through the 1/gm of the OTA34 VO group, at vcm where its loop
+* holds it, or at vrest while the currents are off. drive moves the two sides
+* apart for the clamp.
+blevel    level     0         v = {currents}*v(vcm) + (1 - {currents})*v(vrest)
 vdrivep   sourcep   level     dc {drive}        ac  0.5
 vdriven   sourcen   level     dc {-drive}       ac -0.5
 rsourcep  sourcep   vop       390
@@ -95,24 +95,8 @@ set nmos = ( xmrepe xmraile xmrailr xmlow xmsinkp xmsinkn xmltailp xmltailn
 +            xmrepc xmrailc xmcasp xmcasn )
 set pmos = ( xmmid xmhigh xmutailp xmutailn )
 
-* VO rests at vcm with the currents on and at vrest without them.
-let vcm_level  = 0
-let rest_level = 0
-let base_p     = 0
-let base_n     = 0
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
-end
-let vcm_level  = v(vcm)
-let rest_level = v(vrest)
-alterparam node = $&vcm_level
-alterparam rest = $&rest_level
-reset
+let base_p = 0
+let base_n = 0
 
 *------------------------------------------------------------------------------
 * Operating point
@@ -249,7 +233,6 @@ end
 let ramp_vce_max_v = highest
 
 alterparam currents=0
-alterparam node = $&rest_level
 reset
 destroy all
 tran 0.2n 400n

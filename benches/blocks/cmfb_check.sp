@@ -11,7 +11,7 @@
 
 .option method=gear reltol=1e-4
 
-.param itune={itune_ua*1u} iref=50u node=1.45 input=1.45
+.param itune={itune_ua*1u} iref=50u input=1.45
 .param ramp=0 currents=1 open=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
@@ -31,11 +31,12 @@ xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       
 * Inputs of OTA11
 *------------------------------------------------------------------------------
 * The input comes through 50 Ohm per side. VO comes through the 1/gm of the
-* OTA34 VO group, at the level its own loop holds, and carries its wire load.
+* OTA34 VO group, at vcm where its own loop holds it, and carries its wire
+* load.
 vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
-vlevel    level     0         dc {node}         pwl(0 {node*(1-ramp)} {t_ramp} {node})
+elevel    level     0         vcm       0         1
 rvop      level     vop       390
 rvon      level     von       390
 cwireop   vop       0         25f
@@ -55,11 +56,12 @@ cwiren    v1n       0         15f
 
 * The loop opens at the sense inputs for AC only: the inductors keep the
 * operating point, and the test voltage reaches the sense bases through the
-* capacitors.
-lsensep   v1p       sensep    {1e-12 + open*1e3}
-lsensen   v1n       sensen    {1e-12 + open*1e3}
-ctestp    test      sensep    {1e-18 + open}
-ctestn    test      sensen    {1e-18 + open}
+* capacitors. 10 H and 1 mF open it from 100 kHz up; larger values leave the
+* AC matrix so ill-conditioned that the sweep above 10 MHz turns to noise.
+lsensep   v1p       sensep    {1e-12 + open*10}
+lsensen   v1n       sensen    {1e-12 + open*10}
+ctestp    test      sensep    {1e-18 + open*1e-3}
+ctestn    test      sensen    {1e-18 + open*1e-3}
 vtest     test      0         dc 0 ac 1
 
 .control
@@ -111,18 +113,6 @@ set emitters   = ( xota.xa1.e1 xota.xa1.e2 xota.xb1.e1 xota.xb1.e2 xota.xb2.e1
 +                  xcm.e1 xcm.e2 xcm.e3 xcm.e4 )
 let devices = $#collectors
 
-* VO sits at vcm, so its level is taken from a first point.
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
-end
-let vcm_level = v(vcm)
-alterparam node = $&vcm_level
-reset
 
 *------------------------------------------------------------------------------
 * Operating point
@@ -184,7 +174,7 @@ let vce_max_v = highest
 * Loop gain
 *------------------------------------------------------------------------------
 destroy all
-ac dec 40 1e4 2e10
+ac dec 40 1e5 2e10
 let ok = 0
 let ok = vecmax(abs(v(vdd)))*0 + 1
 if ok ne 1

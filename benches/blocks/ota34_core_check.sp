@@ -4,7 +4,6 @@
 
 .include corner.sp
 .include ../../cells/bias.sp
-.include ../../cells/code_in.sp
 .include ../../cells/unit_pair.sp
 .include ../../cells/unit_half.sp
 .include ../../cells/unit_quarter.sp
@@ -16,7 +15,7 @@
 
 .option method=gear reltol=1e-4
 
-.param itune={itune_ua*1u} iref=50u node=1.45 input=1.45 code=0
+.param itune={itune_ua*1u} iref=50u input=1.45 code=0
 .param ramp=0 currents=1 open=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
@@ -33,24 +32,35 @@ rref      sup       iref      1meg
 xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
 
 *------------------------------------------------------------------------------
-* Inputs and code
+* Inputs and code ties
 *------------------------------------------------------------------------------
-* V2 comes from the OTA22 side through 1 kOhm at the level its loop holds,
-* the input through 50 Ohm per side and the code pins through 1 kOhm.
+* V2 comes from the OTA22 side through 1 kOhm at vcm, where its loop holds it,
+* and the input through 50 Ohm per side.
 vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
-vlevel    level     0         dc {node}         pwl(0 {node*(1-ramp)} {t_ramp} {node})
+elevel    level     0         vcm       0         1
 rv2p      level     v2p       1k
 rv2n      level     v2n       1k
 cwire2p   v2p       0         15f
 cwire2n   v2n       0         15f
 
-vcode     drive     0         {vdig*code}
-rb0       drive     b0        1k
-rb1       drive     b1        1k
-rb2       drive     b2        1k
-xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vdd       0         code_in
+* The steering gates are tied to the rails for code 0 or 7, as the receiver
+* leaves them. With the receiver itself in the node, the operating point from
+* zero failed at 7 of 13 corner and itune points, and at none with the ties;
+* code_in_check.sp drives the real DAC from the real receiver.
+rtie0     t0        vdd       {1 + (1-code)*1e12}
+rtie1     t1        vdd       {1 + (1-code)*1e12}
+rtie2     t2        vdd       {1 + (1-code)*1e12}
+rtie3     t0        0         {1 + code*1e12}
+rtie4     t1        0         {1 + code*1e12}
+rtie5     t2        0         {1 + code*1e12}
+rtie6     c0        vdd       {1 + code*1e12}
+rtie7     c1        vdd       {1 + code*1e12}
+rtie8     c2        vdd       {1 + code*1e12}
+rtie9     c0        0         {1 + (1-code)*1e12}
+rtie10    c1        0         {1 + (1-code)*1e12}
+rtie11    c2        0         {1 + (1-code)*1e12}
 
 *------------------------------------------------------------------------------
 * VO node
@@ -63,10 +73,10 @@ cwirep    vop       0         25f
 cwiren    von       0         25f
 
 * The loop opens at the sense inputs for AC only, as in cmfb_check.sp.
-lsensep   vop       sensep    {1e-12 + open*1e3}
-lsensen   von       sensen    {1e-12 + open*1e3}
-ctestp    test      sensep    {1e-18 + open}
-ctestn    test      sensen    {1e-18 + open}
+lsensep   vop       sensep    {1e-12 + open*10}
+lsensen   von       sensen    {1e-12 + open*10}
+ctestp    test      sensep    {1e-18 + open*1e-3}
+ctestn    test      sensen    {1e-18 + open*1e-3}
 vtest     test      0         dc 0 ac 1
 
 *------------------------------------------------------------------------------
@@ -127,7 +137,6 @@ while index < count
   let $limits[$&index] = missing
   let index = index + 3
 end
-let vcm_level  = 0
 let share_low  = 10
 let share_high = 0
 let lowest_vds = 10
@@ -143,18 +152,6 @@ set v2group  = ( x31 x32 x33 x34 x35 x36 x37 x38 )
 set vogroup  = ( x41 x42 x43 x44 )
 set segments = ( xs0 xs1a xs1b xs2a xs2b xs2c xs2d )
 
-* VO sits at vcm, and so do V1 and V2: their level is taken from a first point.
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
-end
-let vcm_level = v(vcm)
-alterparam node = $&vcm_level
-reset
 
 *------------------------------------------------------------------------------
 * Operating points and loop gain at code 0 and code 7
@@ -268,7 +265,7 @@ foreach state 0 1
 
   * loop gain
   destroy all
-  ac dec 40 1e4 2e10
+  ac dec 40 1e5 2e10
   let ok = 0
   let ok = vecmax(abs(v(vdd)))*0 + 1
   if ok ne 1

@@ -48,7 +48,11 @@ CROSSINGS = {
     "ff_wcs":       dict(SLOW, mos="mos_ff", dio="dio_ff", vsup=2.75, temp=85,  vdig=1.32),
 }
 
-SOLVERS = {"sparse": "", "klu": ".option klu"}
+# Solver settings, tried in turn on a run whose operating point fails
+SOLVERS = {"sparse":         "",
+           "klu":            ".option klu",
+           "sparse_gmin3":   ".option gminfactor=3",
+           "klu_gmin3":      ".option klu gminfactor=3"}
 
 LIBRARIES = [("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
              ("cornerCAP.lib", "cap"), ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio")]
@@ -174,16 +178,14 @@ def run_one(job):
     shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit",
                 folder / ".spiceinit")
 
-    # A point that the first solver misses is solved again from zero by the
-    # next one, whose pivoting takes another path; no run gets node hints.
-    start = time.monotonic()
+    # Newton and gmin stepping on these circuits are chaotic: a point that one
+    # setting misses, another finds from zero. No run gets node hints.
     for solver in SOLVERS:
         (folder / "corner.sp").write_text(header(corner, values, itune_ua, solver))
         text, code = simulate(deck, folder)
         (folder / f"ngspice_{solver}.log").write_text(text)
         if not NO_SOLUTION.search(text):
             break
-    seconds = time.monotonic() - start
 
     try:
         limits = read_limits(deck.read_text())
@@ -198,7 +200,7 @@ def run_one(job):
         problems.insert(0, f"stopped after {RUN_TIMEOUT} s")
     elif code != 0:
         problems.insert(0, f"ngspice exit status {code}")
-    return dict(deck=deck.stem, corner=corner, itune=itune_ua, seconds=seconds, solver=solver,
+    return dict(deck=deck.stem, corner=corner, itune=itune_ua, solver=solver,
                 limits=limits, figures=figures, checks=checks, problems=problems,
                 failed=failed_checks(figures, checks, limits), folder=folder)
 
@@ -216,7 +218,7 @@ def span(values):
     return f"{low:.4g}..{high:.4g}"
 
 
-def report(results, corners, started):
+def report(results, corners, started, table_name):
     decks = sorted({result["deck"] for result in results})
     print()
     print(f"{'bench':<20} {'figure':<28} {'limits':<16}"
@@ -255,7 +257,7 @@ def report(results, corners, started):
     if not bad_runs:
         print("  none")
 
-    with open(BUILD / "results.csv", "w", newline="") as table:
+    with open(BUILD / table_name, "w", newline="") as table:
         writer = csv.writer(table)
         writer.writerow(["bench", "corner", "itune_ua", "solver", "figure", "value", "low", "high",
                          "result"])
@@ -269,8 +271,8 @@ def report(results, corners, started):
     passed = len(results) - bad_runs
     retried = sum(result["solver"] != "sparse" for result in results)
     minutes = (time.monotonic() - started) / 60
-    print(f"\n{passed} of {len(results)} runs passed ({retried} retried with KLU), "
-          f"{minutes:.1f} min, figures in {BUILD / 'results.csv'}")
+    print(f"\n{passed} of {len(results)} runs passed ({retried} needed a second solver setting), "
+          f"{minutes:.1f} min, figures in {BUILD / table_name}")
     return bad_runs == 0
 
 
@@ -290,6 +292,9 @@ def main(argv=None):
 
     corners = CROSSINGS if options.crossings else CORNERS
     if options.corner:
+        unknown = set(options.corner) - set(corners)
+        if unknown:
+            parser.error(f"unknown corner {', '.join(sorted(unknown))}")
         corners = {name: corners[name] for name in options.corner}
     decks = sorted(BENCHES.glob("*_check.sp"))
     if options.bench:
@@ -304,7 +309,8 @@ def main(argv=None):
     BUILD.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=max(1, min(options.jobs, MAX_JOBS))) as pool:
         results = list(pool.map(run_one, jobs))
-    return 0 if report(results, list(corners), started) else 1
+    table_name = "crossings.csv" if options.crossings else "corners.csv"
+    return 0 if report(results, list(corners), started, table_name) else 1
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@
 
 .option method=gear reltol=1e-4
 
-.param itune={itune_ua*1u} iref=50u node=1.45 input=1.45
+.param itune={itune_ua*1u} iref=50u input=1.45
 
 *------------------------------------------------------------------------------
 * Supply, pin currents and bias
@@ -48,7 +48,7 @@ vinn      innac     input     dc 0 ac -0.5
 rinp      inpac     inp       50
 rinn      innac     inn       50
 
-vlevel    level     0         {node}
+elevel    level     0         vcm       0         1
 vnodep    nodepac   level     dc 0 ac  0.5
 vnoden    nodenac   level     dc 0 ac -0.5
 rnodep    nodepac   nodep     390
@@ -139,18 +139,6 @@ set emitters   = ( xpair.e1 xpair.e2 xinput.e1 xinput.e2 xhalf.e1 xhalf.e2
 +                  xlsbon.e3 xlsbon.e4 xlsboff.e1 xlsboff.e2 )
 let devices = $#collectors
 let conducting = 12
-
-* Signal nodes sit at vcm, so the node level is taken from a first point.
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
-end
-let vcm_level = v(vcm)
-alterparam node = $&vcm_level
 
 *------------------------------------------------------------------------------
 * Tails at the low input common mode
