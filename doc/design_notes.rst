@@ -209,10 +209,44 @@ through 200 kOhm of rhigh, so before either current arrives every node sits
 near vrest and no junction is driven. At 5 uS a side the resistors leave Q
 unchanged.
 
-5. Testbenches
+5. Block runs
+=============
+
+``make blocks`` runs every block bench at the five corners and itune 20, 35,
+50, 100, 150 and 200 uA (180 runs, 6.5 min), and ``make crossings`` at four
+crossings of the ranges (ss at -20 C with typical passives, ff at 85 C and
+2.25 V, ss with bcs passives, ff with wcs passives at 85 C and 2.75 V). Every
+operating point converged from zero without hints. 100 of 180 and 80 of 144
+runs pass their own bounds. The buffer passes everywhere, and from 20 to
+50 uA every block passes at every corner but for items 2 and 7 below. Every
+npn13G2 stays below 1.04 V of VCE in DC and 1.45 V during a supply ramp. The
+failures, all open:
+
+1. Above about 100 uA the degeneration takes the tail headroom: at 200 uA the
+   input unit's tail keeps 0.11 to 0.19 V, V1 and VO sit 130 to 190 mV above
+   vcm, and the VO loop runs out of range. slow_hot trims near 112 uA, so
+   this corner has little margin.
+2. The PMOS pair feeding vcas is in triode at the slow corners at every itune
+   (0.13 V short), since vcas near 1.97 V leaves little of 2.25 V.
+3. The CMFB cascodes and sense tails leave saturation at the slow corners
+   from 150 uA.
+4. The itune copy for vpb is in triode at slow_hot and 200 uA (load ratio
+   0.83).
+5. A unit tail is not saturated at 0.3 V of VDS above about 150 uA.
+6. vcm moves by up to 22 mV (32 mV at ff with wcs passives) under its base
+   current load.
+7. With no current at 2.75 V, vrest sits at 1.59 V.
+8. At ff with wcs passives the 0.6 V drops of vcm and vcas grow to 0.71 V.
+
+The benches hold the signal nodes of a block alone at vcm with a controlled
+source, and tie the DAC gates to the rails in the core bench, which is
+weaker than the real neighbours; figures per run are in
+``build/blocks/corners.csv`` and ``crossings.csv``.
+
+6. Testbenches
 ==============
 
-5.1 Common-mode loops opened together
+6.1 Common-mode loops opened together
 -------------------------------------
 With all three loops opened at once the V1 loop gain rose from -0.3 dB at
 10 kHz to +19 dB at 1 MHz, because the other two open loops coupled back into
