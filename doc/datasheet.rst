@@ -18,7 +18,8 @@ numerator:
 On the jw axis the numerator is real and positive, so the boost changes the
 gain at f0 and leaves its phase at -90 degrees. The boost at f0 over the DC
 gain is 20 log10(1 + K/A). The 3-bit code sets K/A = 3.3 code / 7, so the
-boost steps from 0 dB to 12.67 dB. The DC gain A is about 0.09 (-21 dB at tt),
+boost steps from 0 dB to 12.67 dB. The DC gain A is about 0.09 (-21.1 dB at
+tt, -19.9 to -22.4 dB over the corners, ``ac`` in the sign-off run, schematic),
 so 200 mVppd at the input gives about 18 mVppd at the output at low
 frequency.
 
@@ -106,9 +107,10 @@ next table gives the groups.
 The LSB segment is a pair at Iu/2 with 6.3 R, 0.60 input units by count. Its
 gm over the input unit moves by about 2 % for u from 0.8 to 3.2 (fast_cold to
 slow_hot), so K/A follows process, temperature and itune. At f0 the boost is
-about 22 % below the count, because the trim sets -90 degrees at the output,
-where the buffer lag, the pair phase and the coupling of the off segments add
-10 to 13 degrees; the trim then sets gm/C about 13 % above 400 MHz. The LSB
+20 to 27 % below the count over the corners (block benches ``dac_segment.sp``
+and ``vo_node.sp`` against ``ac``, schematic), because the trim sets -90
+degrees at the output, where the buffer lag, the pair phase and the coupling
+of the off segments add 10 to 13 degrees; the trim then sets gm/C about 13 % above 400 MHz. The LSB
 degeneration is set at tt for K/A = 3.3 at code 7.
 
 3.2 Boost DAC and code receiver
