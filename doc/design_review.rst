@@ -98,8 +98,9 @@ the next table, with the fix taken and the test or run that covers it.
      - vdd arrives before itune and iref: nothing pulls V1, V2 or VO down, and
        when itune arrives OTA11's input pair sees about 2 V of VCE.
      - serious
-     - Weak NMOS pull-downs on V1, V2 and VO, held on by ``hold`` until both
-       bias currents flow.
+     - First weak NMOS pull-downs held on until both currents flow; they
+       forward-biased junctions (R10) and were replaced by 200 kOhm rest
+       resistors to a vdd divider. Still open at 1.65 V (fast_cold).
      - ``vce`` scenarios ``late_bias``, ``itune_first``, ``iref_first``;
        ``startup`` with both orders
 
