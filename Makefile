@@ -60,3 +60,21 @@ layout:
 # picture for the documents
 layout_png:
 	$(PYTHON_EXE) layout/ota34_core_png.py
+
+# ----------------------------------------------------------------------------
+# datasheet plots
+# ----------------------------------------------------------------------------
+PLOTS   := build/plots
+CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+.PHONY: plots
+
+# The model at tt, and thd and nominal psrr at every corner, three runs at
+# once. signoff sim is no sign-off and its status is not the figures', so
+# plots.py fails on any figure that a run did not leave.
+plots:
+	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
+	{ echo "model tt"; for corner in $(CORNERS); do echo "thd $$corner"; echo "psrr $$corner"; done; } | \
+	  xargs -P 3 -L 1 sh -c 'out=$(PLOTS)/$$0; [ $$0 = model ] || out=$$out\_$$1; \
+	    signoff sim $(CONFIG) $$0 --corner $$1 --samples 0 --out $$out > $$out.log 2>&1; true'
+	python3 doc/plots.py --runs $(PLOTS) --out doc

@@ -7,6 +7,11 @@
 * which itself starts from the trivial dead state.
 * Leaves the circuit reset with the ns_* guesses of benches/nodesets.sp set.
 
+* An operating point that Newton still misses from these guesses falls back
+* to a transient with a 100 ns supply ramp, the path of the power-up itself.
+* Command benches run without the configuration's init lines, so it is set here.
+optran 1 1 1 2n 2u 100n
+
 alterparam powerup = 1
 alterparam ns_on = 0
 reset

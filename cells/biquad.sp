@@ -23,8 +23,8 @@ xcode  b0 b1 b2 t0 t1 t2 c0 c1 c2 vnb vdd vss  code_in
 * first integrator, V1
 xo11   inp inn vop von v1p v1n ctl1 vtn vpb vdd vss  ota11
 xcm1   s1p s1n vcm ctl1 vcas vtn vdd vss  cmfb
-xc1p   v1p vss  cap_cmim w=23.4u l=23.4u     $ 0.83 pF + node parasitics = gm/w0
-xc1n   v1n vss  cap_cmim w=23.4u l=23.4u
+xc1p   v1p vss  cap_cmim w=24.2u l=24.2u     $ 0.89 pF, C2 and its extracted wiring, less the VO pole peaking
+xc1n   v1n vss  cap_cmim w=24.2u l=24.2u
 
 * second integrator, V2
 xo22   v1p v1n vop von v2p v2n ctl2 vtn vpb vdd vss  ota22
@@ -52,10 +52,10 @@ xwip   inp  vss  cparasitic c=30f            $ input routing to OTA11 and DAC
 xwin   inn  vss  cparasitic c=30f
 xw1p   v1p  vss  cparasitic c=15f
 xw1n   v1n  vss  cparasitic c=15f
-xw2p   v2p  vss  cparasitic c=15f
-xw2n   v2n  vss  cparasitic c=15f
-xwop   vop  vss  cparasitic c=25f            $ VO spans OTA34, DAC, OTA11, OTA22, buffer
-xwon   von  vss  cparasitic c=25f
+xw2p   v2p  vss  cparasitic c=5f             $ OTA22 to the core, whose wiring is extracted
+xw2n   v2n  vss  cparasitic c=5f
+xwop   vop  vss  cparasitic c=10f            $ VO from the core to the DAC, OTA11, OTA22, buffer
+xwon   von  vss  cparasitic c=10f
 xwvt   vtn  vss  cparasitic c=50f
 xwvp   vpb  vdd  cparasitic c=50f
 .ends biquad_core

@@ -88,6 +88,16 @@ and VO carries 15.5 Iu (both sides). The fixed loads overran the node and its
 common-mode loop ran out of range. The VO loads were resized to 62 fixed and
 16 controlled load units a side.
 
+1.8 Newton misses from the power-up guesses at slow_hot
+-------------------------------------------------------
+With the core extracted, the third trim step of ``overload`` and of the
+``vce`` trim at slow_hot (itune 121.8 uA) found no operating point from the
+guesses of a settled power-up: gmin and source stepping failed, and so did
+the fallback transient, which switched the supply on at full value. The
+fallback now ramps the supply over 100 ns and runs 2 us, as the power-up
+does, and it converges there (``overload``, slow_hot). The circuit has one
+operating point; only the starting point changed.
+
 2. Transfer function
 ====================
 
@@ -141,6 +151,18 @@ both twice the linear range, and THD at fast_cold is -47 dBc. A 4R unit at
 twice the current was also tried (-61 dBc), but its tail had 0.13 V left at
 slow_hot. The DC gain A falls to about 0.09 (-21 dB at tt).
 
+2.5 Peaking on the extracted core
+---------------------------------
+With the drawn core extracted, each VO side carries 92 fF of the core's own
+wiring and each V2 side 45 fF, against the 25 fF and 15 fF that had been
+estimated for the whole node. At tt the code-0 response then peaked by
+0.34 dB and code 7 reached 13.21 dB, a boost error of 0.54 dB (``ac``, tt,
+extracted core). The estimated loads now stand only for the wiring outside
+the core (10 fF on VO, 5 fF on V2), and C1 grew from 23.4 um to 24.2 um a
+side, since Q follows the square root of C2 over C1. That left -0.05 dB at
+code 0 and an error of 0.12 dB at tt; 24.6 um overshot to -0.23 dB. The
+trim at slow_hot rose to about 136 uA.
+
 3. Code change
 ==============
 
@@ -184,12 +206,21 @@ arrive late. The attempts, each a ``vce`` run of the four bias scenarios:
    0.99 V at fast_cold, the supply ramp stayed at 1.46 V at tt and 1.63 V at
    fast_cold, and at slow_cold the trim found no pole and the common mode
    settled in 2.85 us (a whole CI run). The hold was taken out again.
+5. The level mirror of vcas widened to 80 um / 0.5 um and the itune copy's
+   cascode to 80 um (block findings 2 and 4 of section 5), with the core
+   extracted. At fast_cold the worst fell to 1.51 V, but at tt itune
+   arriving first rose from 1.51 V to 2.11 V: the wide cascode lets the
+   load line follow vcm as iref arrives, V1 runs ahead of VO, and OTA11's
+   VO pairs take the difference. The level mirror alone raised the supply
+   ramp at tt from 1.26 V to 1.48 V (``vce``, tt, copies of the cell, each
+   change alone). Both were taken back.
 
-Attempts 2 to 4 were runs on copies of the cell; the cell is as after
-attempt 1. The case stays open with 1.65 V at fast_cold (itune arriving
-first) as its worst figure. V1 carries the input unit, whose base is driven
-from the start, so it lags V2, and a clamp between V2 and V1 would act under
-overload too.
+Attempts 2 to 5 were runs on copies of the cell or were taken back; the
+cell is as after attempt 1. With the core extracted, itune arriving first
+gives 1.51 V at tt (OTA11's VO pairs, ``vce``, tt), and the case stays open
+with the worst corner of the sign-off run in ``signoff/pending``. V1
+carries the input unit, whose base is driven from the start, so it lags V2,
+and a clamp between V2 and V1 would act under overload too.
 
 4.2 CMFB sense collectors at 1.6 V
 ----------------------------------

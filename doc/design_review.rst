@@ -80,7 +80,8 @@ the next table, with the fix taken and the test or run that covers it.
      - Eye channel poles at 416 MHz give 10.26 dB at 625 MHz.
      - minor
      - Poles at 425 MHz.
-     - model, not built yet
+     - ``model`` bench (stretch row ``eye_opening``); ``tests/test_model.py``
+       checks the channel's loss at 625 MHz
    * - M6
      - During power-up the buffer VCE may reach 1.75 V before CMFB3 settles.
      - minor

@@ -510,6 +510,12 @@ for net, xs in taps.items():
 for net in ("v2p", "v2n", "vop", "von", "sp", "sn", "vcm"):
     label("Metal3", net, min(taps[net]), CHANNEL[net])
 label("Metal2", "vcas", VCAS_X, 0.0)
+
+# tail nets, named as the schematic's instances for the benches' probes
+names = {"v2": iter(f"x3{k}" for k in range(1, 9)), "vo": iter(f"x4{k}" for k in range(1, 5))}
+for upper in (False, True):
+    for k, group in enumerate(ORDER):
+        label("Metal2", f"{next(names[group])}_tail", k * TILE + TILE / 2, tails[upper][k].drain_y)
 label("Metal4", "vtn",  VTN_X, 0.0)
 label("Metal2", "vpb",  CENTRE, load_rail)
 label("Metal1", "vdd",  places[0] + 1.0, load_rail)

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import importlib.util
+import struct
 from pathlib import Path
 
 import pytest
@@ -123,3 +124,64 @@ def test_figure_names_outside_the_table_are_ignored():
     figures, checks, problems = runner.parse_log(GOOD_LOG + "crossing = 4.2e7\n", limits)
     assert "crossing" not in figures
     assert problems == []
+
+
+# ----------------------------------------------------------------------------
+# Power-up hints
+# ----------------------------------------------------------------------------
+RAMP_DECK = """\
+*==============================================================================
+* ramp_check.sp  test deck
+*==============================================================================
+
+.include corner.sp
+.include ../../cells/bias.sp
+.param itune=50u ramp=0 open=1 t_ramp=100n
+vsup sup 0 dc 2.5 pwl(0 {2.5*(1-ramp)} {t_ramp} 2.5)
+
+.control
+op
+.endc
+.end
+"""
+
+
+def raw_file(names, rows):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = b"".join(struct.pack(f"<{len(names)}d", *row) for row in rows)
+    return ("\n".join(header) + "\nBinary:\n").encode() + body
+
+
+def test_powerup_deck_ramps_and_closes_the_loop():
+    text = runner.powerup_deck(RAMP_DECK, runner.BENCHES)
+    assert f".include {(REPO / 'cells' / 'bias.sp').resolve()}" in text
+    assert ".include corner.sp" in text
+    assert "alterparam ramp=1" in text and "alterparam open=0" in text
+    assert runner.POWERUP_TRAN in text
+    assert "\nop\n" not in text
+
+
+def test_powerup_deck_without_a_loop_parameter():
+    text = runner.powerup_deck(RAMP_DECK.replace(" open=1", ""), runner.BENCHES)
+    assert "alterparam open=0" not in text
+
+
+def test_last_point_of_a_raw_file():
+    raw = raw_file(["time", "v(vcm)", "v(xcore.ctl)", "i(vsup)"],
+                   [[0, 0, 0, 0], [1e-6, 1.44, 1.62, -3e-3]])
+    state = runner.read_last_point(raw)
+    assert state == {"time": 1e-6, "v(vcm)": 1.44, "v(xcore.ctl)": 1.62, "i(vsup)": -3e-3}
+
+
+def test_nodesets_skip_currents_and_branches():
+    state = {"time": 1e-6, "v(vcm)": 1.44, "v(xcore.ctl)": 1.62, "i(vsup)": -3e-3,
+             "v(vsup#branch)": 1e-3, "v(xbuf.coll_p)": float("nan")}
+    assert runner.nodesets(state) == [".nodeset v(vcm)=1.440000e+00",
+                                      ".nodeset v(xcore.ctl)=1.620000e+00"]
+
+
+def test_truncated_raw_file_gives_no_state():
+    raw = raw_file(["time", "v(vcm)"], [[0, 0], [1e-6, 1.44]])
+    assert runner.read_last_point(raw[:-8]) == {}

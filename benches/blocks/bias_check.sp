@@ -4,9 +4,17 @@
 
 .include corner.sp
 .include ../../cells/bias.sp
+.include ../../cells/code_in.sp
+.include ../../cells/unit_pair.sp
+.include ../../cells/unit_input.sp
+.include ../../cells/unit_half.sp
+.include ../../cells/unit_quarter.sp
 .include ../../cells/unit_lsb.sp
-.include ../../cells/ota_boost.sp
 .include ../../cells/cmfb.sp
+.include ../../cells/ota11.sp
+.include ../../cells/ota22.sp
+.include ../../cells/ota34_core.sp
+.include ../../cells/ota_boost.sp
 .include ../../cells/buffer.sp
 
 .option method=gear reltol=1e-4
@@ -15,7 +23,7 @@
 .param itune={itune_ua*1u} iref=50u input=1.45
 
 *------------------------------------------------------------------------------
-* Supply, pin currents and signal-node level
+* Supply, pin currents, input and code pins
 *------------------------------------------------------------------------------
 * The pin sources are current sources with 1 MOhm across them, as from a
 * mirror on the supply. Each bias copy has its own pair of sources.
@@ -35,11 +43,17 @@ rtunebare sup       tunebare  1meg
 irefbare  sup       refbare   {iref*currents}
 rrefbare  sup       refbare   1meg
 
-* signal nodes at vcm, where the common-mode loops hold them, and the input
-enode     node      0         vcm       0         1
 vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
+
+* code 0
+vb0       drive0    0         0
+vb1       drive1    0         0
+vb2       drive2    0         0
+rb0       drive0    b0        1k
+rb1       drive1    b1        1k
+rb2       drive2    b2        1k
 
 *------------------------------------------------------------------------------
 * Bias cells
@@ -48,61 +62,60 @@ xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       
 xbare     tunebare  refbare   baretn    barepb    barecm    barecas   barenb    barerest  vdd       0         bias
 
 *------------------------------------------------------------------------------
-* Loads of the biquad
+* Biquad on the bias lines
 *------------------------------------------------------------------------------
-* boost DAC at code 0, all null pairs on vcm
-xboost    inp       inn       node      node      0         0         0         vdd       vdd       vdd       vcm       vtn       0         ota_boost
+xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vdd       0         code_in
 
-* three common-mode amplifiers and the gates they drive
-xcm1      node      node      vcm       ctl1      vcas      vtn       vdd       0         cmfb
-xcm2      node      node      vcm       ctl2      vcas      vtn       vdd       0         cmfb
-xcm3      node      node      vcm       ctl3      vcas      vtn       vdd       0         cmfb
-xctl1     node      ctl1      vdd       vdd       sg13_hv_pmos w=20u l=0.5u ng=5  m=2
-xctl2     node      ctl2      vdd       vdd       sg13_hv_pmos w=20u l=0.5u ng=5  m=2
-xctl3     node      ctl3      vdd       vdd       sg13_hv_pmos w=64u l=0.5u ng=16 m=2
+* V1
+xo11      inp       inn       vop       von       v1p       v1n       ctl1      vtn       vpb       vdd       0         ota11
+xcm1      v1p       v1n       vcm       ctl1      vcas      vtn       vdd       0         cmfb
+xc1p      v1p       0         cap_cmim  w=24.2u   l=24.2u
+xc1n      v1n       0         cap_cmim  w=24.2u   l=24.2u
 
-* output buffer on VO
-xbuffer   node      node      outp      outn      vcm       vnb       vdd       0         buffer
+* V2
+xo22      v1p       v1n       vop       von       v2p       v2n       ctl2      vtn       vpb       vdd       0         ota22
+xcm2      v2p       v2n       vcm       ctl2      vcas      vtn       vdd       0         cmfb
+
+* VO
+xcore     v2p       v2n       vop       von       vop       von       vcm       vcas      vtn       vpb       vdd       0         ota34_core
+xboost    inp       inn       vop       von       t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
+
+* buffer and its load
+xbuf      vop       von       outp      outn      vcm       vnb       vdd       0         buffer
 cloadp    outp      0         100f
 cloadn    outn      0         100f
 
-* OTA tails outside the DAC and the amplifiers, unit, half and quarter
-xtails    tails     vtn       0         0         sg13_hv_nmos w=40u l=1u   ng=8  m=21
-xhalf     tails     vtn       0         0         sg13_hv_nmos w=20u l=1u   ng=4
-xquarter  tails     vtn       0         0         sg13_hv_nmos w=10u l=1u   ng=2
-vtails    tailnode  0         dc 0.55           pwl(0 {0.55*(1-ramp)} {t_ramp} 0.55)
-rtails    tailnode  tails     10
-
-* fixed PMOS loads of V1, V2 and VO, 202 load units
-xloads    node      vpb       vdd       vdd       sg13_hv_pmos w=4u   l=0.5u ng=1 m=202
-
-* code receiver reference
-xcoderef  coderef   vnb       0         0         sg13_hv_nmos w=2u   l=1u   ng=1
-rcoderef  vdd       coderef   100k
-
-* rest resistors of V1, V2 and VO
-xrest1p   node      vrest     0         rhigh     w=0.5u l=73.5u
-xrest1n   node      vrest     0         rhigh     w=0.5u l=73.5u
-xrest2p   node      vrest     0         rhigh     w=0.5u l=73.5u
-xrest2n   node      vrest     0         rhigh     w=0.5u l=73.5u
-xrestop   node      vrest     0         rhigh     w=0.5u l=73.5u
-xreston   node      vrest     0         rhigh     w=0.5u l=73.5u
+* rest resistors
+xr1p      v1p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr1n      v1n       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2p      v2p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2n      v2n       vrest     0         rhigh     w=0.5u    l=73.5u
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
 
 * wire loads
-cwiretn   vtn       0         50f
-cwirepb   vpb       vdd       50f
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
+xw1p      v1p       0         cparasitic c=15f
+xw1n      v1n       0         cparasitic c=15f
+xw2p      v2p       0         cparasitic c=5f
+xw2n      v2n       0         cparasitic c=5f
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
 
 *------------------------------------------------------------------------------
 * Probes
 *------------------------------------------------------------------------------
+* Unit tail copies at set drains and a vnb unit copy. The load unit is read
+* on the fixed V1 load of OTA11, 20 units at the V1 level.
 vprobe030 drain030  0         0.30
 xprobe030 drain030  vtn       0         0         sg13_hv_nmos w=40u l=1u   ng=8
 vprobe045 drain045  0         0.45
 xprobe045 drain045  vtn       0         0         sg13_hv_nmos w=40u l=1u   ng=8
 vprobe060 drain060  0         0.60
 xprobe060 drain060  vtn       0         0         sg13_hv_nmos w=40u l=1u   ng=8
-vprobepb  drainpb   node      0
-xprobepb  drainpb   vpb       vdd       vdd       sg13_hv_pmos w=4u   l=0.5u ng=1
 vprobenb  drainnb   0         0.60
 xprobenb  drainnb   vnb       0         0         sg13_hv_nmos w=10u  l=1u   ng=2
 
@@ -182,7 +195,7 @@ let tail_ratio_vds060 = -i(vprobe060)/itune_a
 let tail_op = -i(vprobe045)
 let vtn_op  = v(vtn)
 let tail_margin_vds030 = @n.xprobe030.nsg13_hv_nmos[vds] - @n.xprobe030.nsg13_hv_nmos[vdss]
-let load_ratio  = 5*i(vprobepb)/itune_a
+let load_ratio  = abs(@n.xo11.xlfp.nsg13_hv_pmos[ids])/(4*itune_a)
 let fixed_ratio = -i(vprobenb)/iref_a
 let itune_pin_v = v(itune)
 let iref_pin_v  = v(iref)

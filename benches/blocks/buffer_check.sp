@@ -4,11 +4,17 @@
 
 .include corner.sp
 .include ../../cells/bias.sp
+.include ../../cells/code_in.sp
+.include ../../cells/unit_pair.sp
+.include ../../cells/unit_lsb.sp
+.include ../../cells/cmfb.sp
+.include ../../cells/ota34_core.sp
+.include ../../cells/ota_boost.sp
 .include ../../cells/buffer.sp
 
 .option method=gear reltol=1e-4
 
-.param itune={itune_ua*1u} iref=50u drive=0
+.param itune={itune_ua*1u} iref=50u input=1.45 drive=0
 .param ramp=0 currents=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
@@ -24,18 +30,36 @@ rref      sup       iref      1meg
 xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
 
 *------------------------------------------------------------------------------
-* VO source
+* VO node
 *------------------------------------------------------------------------------
-* VO is driven through the 1/gm of the OTA34 VO group, at vcm where its loop
-* holds it, or at vrest while the currents are off. drive moves the two sides
-* apart for the clamp.
-blevel    level     0         v = {currents}*v(vcm) + (1 - {currents})*v(vrest)
-vdrivep   sourcep   level     dc {drive}        ac  0.5
-vdriven   sourcen   level     dc {-drive}       ac -0.5
-rsourcep  sourcep   vop       390
-rsourcen  sourcen   von       390
-cwirep    vop       0         25f
-cwiren    von       0         25f
+* The core drives VO from its V2 inputs, which sit on the input pins through
+* 50 Ohm each, with the DAC at code 0 on the same pins. drive moves the pins
+* apart: the V2 group then steers its whole current, and the clamp takes what
+* the VO group cannot.
+vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
+vdrivep   sourcep   input     dc {drive}        ac  0.5
+vdriven   sourcen   input     dc {-drive}       ac -0.5
+rinp      sourcep   inp       50
+rinn      sourcen   inn       50
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
+
+vb0       drive0    0         0
+vb1       drive1    0         0
+vb2       drive2    0         0
+rb0       drive0    b0        1k
+rb1       drive1    b1        1k
+rb2       drive2    b2        1k
+xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vdd       0         code_in
+
+xcore     inp       inn       vop       von       vop       von       vcm       vcas      vtn       vpb       vdd       0         ota34_core
+xboost    inp       inn       vop       von       t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
 vpinp     vop       bufferp   0
 vpinn     von       buffern   0
 
@@ -78,6 +102,7 @@ set limits = ( follower_vce_v             0.30     1.5
 
 let missing = -1.2345e99
 let ok = 0
+let leak_drive = 0.04
 let index = 1
 let count = $#limits
 while index < count
@@ -172,12 +197,14 @@ let bandwidth_ghz = bandwidth/1e9
 let susceptance = imag(i(vpinp)/v(bufferp))
 meas ac susceptance400 find susceptance at=400e6
 let input_cap_ff = 1e15*susceptance400/(2*pi*400e6)
+let vo_gain = mag(v(vop) - v(von))/mag(v(inp) - v(inn))
+let leak_drive = 0.08/vo_gain[0]
 
 *------------------------------------------------------------------------------
 * Clamp
 *------------------------------------------------------------------------------
-* 0.8 V through 390 Ohm asks for about 1 mA of the clamp.
-alterparam drive=0.8
+* The pins 0.5 V apart overdrive the V2 group at every tune current.
+alterparam drive=0.25
 reset
 destroy all
 op
@@ -190,16 +217,22 @@ end
 let clamp_high_v = v(vop) - v(vcm)
 let clamp_low_v  = v(von) - v(vcm)
 
-* leakage at 80 mV, beyond the 65 mV VO peak of full-scale signals
-alterparam drive=0.08
-reset
-destroy all
-op
-let ok = 0
-let ok = vecmax(abs(v(vcm))) gt 0.8
-if ok ne 1
-  echo "stopped: no solution"
-  quit
+* leakage at 80 mV a side, beyond the 65 mV VO peak of full-scale signals.
+* The VO group compresses there, so the pins start from the core's gain at
+* 10 MHz and are rescaled from the VO they give.
+foreach step 1 2 3
+  alterparam drive = $&leak_drive
+  reset
+  destroy all
+  op
+  let ok = 0
+  let ok = vecmax(abs(v(vcm))) gt 0.8
+  if ok ne 1
+    echo "stopped: no solution"
+    quit
+  end
+  let side = (v(vop) - v(von))/2
+  let leak_drive = leak_drive*0.08/side
 end
 let leak_p = i(vpinp) - base_p
 let leak_n = i(vpinn) - base_n

@@ -4,10 +4,18 @@
 
 .include corner.sp
 .include ../../cells/bias.sp
+.include ../../cells/code_in.sp
 .include ../../cells/unit_pair.sp
 .include ../../cells/unit_input.sp
-.include ../../cells/ota11.sp
+.include ../../cells/unit_half.sp
+.include ../../cells/unit_quarter.sp
+.include ../../cells/unit_lsb.sp
 .include ../../cells/cmfb.sp
+.include ../../cells/ota11.sp
+.include ../../cells/ota22.sp
+.include ../../cells/ota34_core.sp
+.include ../../cells/ota_boost.sp
+.include ../../cells/buffer.sp
 
 .option method=gear reltol=1e-4
 
@@ -15,7 +23,7 @@
 .param ramp=0 currents=1 open=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
-* Supply, pin currents and bias
+* Supply, pin currents, input and code pins
 *------------------------------------------------------------------------------
 vsup      sup       0         dc {vsup}         pwl(0 {vsup*(1-ramp)} {t_ramp} {vsup})
 rsup      sup       vdd       1
@@ -25,34 +33,32 @@ vtunepin  tunefeed  itune     0
 iref      sup       iref      {iref*currents}
 rref      sup       iref      1meg
 
-xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
-
-*------------------------------------------------------------------------------
-* Inputs of OTA11
-*------------------------------------------------------------------------------
-* The input comes through 50 Ohm per side. VO comes through the 1/gm of the
-* OTA34 VO group, at vcm where its own loop holds it, and carries its wire
-* load.
 vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
-elevel    level     0         vcm       0         1
-rvop      level     vop       390
-rvon      level     von       390
-cwireop   vop       0         25f
-cwireon   von       0         25f
+
+* code 0
+vb0       drive0    0         0
+vb1       drive1    0         0
+vb2       drive2    0         0
+rb0       drive0    b0        1k
+rb1       drive1    b1        1k
+rb2       drive2    b2        1k
+
+xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
+xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vdd       0         code_in
 
 *------------------------------------------------------------------------------
 * V1 node
 *------------------------------------------------------------------------------
-xota      inp       inn       vop       von       v1p       v1n       ctl       vtn       vpb       vdd       0         ota11
-xcm       sensep    sensen    vcm       ctl       vcas      vtn       vdd       0         cmfb
-xc1p      v1p       0         cap_cmim  w=23.4u   l=23.4u
-xc1n      v1n       0         cap_cmim  w=23.4u   l=23.4u
-xrestp    v1p       vrest     0         rhigh     w=0.5u    l=73.5u
-xrestn    v1n       vrest     0         rhigh     w=0.5u    l=73.5u
-cwirep    v1p       0         15f
-cwiren    v1n       0         15f
+xo11      inp       inn       vop       von       v1p       v1n       ctl1      vtn       vpb       vdd       0         ota11
+xcm1      sensep    sensen    vcm       ctl1      vcas      vtn       vdd       0         cmfb
+xc1p      v1p       0         cap_cmim  w=24.2u   l=24.2u
+xc1n      v1n       0         cap_cmim  w=24.2u   l=24.2u
+xr1p      v1p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr1n      v1n       vrest     0         rhigh     w=0.5u    l=73.5u
+xw1p      v1p       0         cparasitic c=15f
+xw1n      v1n       0         cparasitic c=15f
 
 * The loop opens at the sense inputs for AC only: the inductors keep the
 * operating point, and the test voltage reaches the sense bases through the
@@ -63,6 +69,31 @@ lsensen   v1n       sensen    {1e-12 + open*10}
 ctestp    test      sensep    {1e-18 + open*1e-3}
 ctestn    test      sensen    {1e-18 + open*1e-3}
 vtest     test      0         dc 0 ac 1
+
+*------------------------------------------------------------------------------
+* Rest of the biquad, loops closed
+*------------------------------------------------------------------------------
+xo22      v1p       v1n       vop       von       v2p       v2n       ctl2      vtn       vpb       vdd       0         ota22
+xcm2      v2p       v2n       vcm       ctl2      vcas      vtn       vdd       0         cmfb
+xcore     v2p       v2n       vop       von       vop       von       vcm       vcas      vtn       vpb       vdd       0         ota34_core
+xboost    inp       inn       vop       von       t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
+xbuf      vop       von       outp      outn      vcm       vnb       vdd       0         buffer
+cloadp    outp      0         100f
+cloadn    outn      0         100f
+
+xr2p      v2p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2n      v2n       vrest     0         rhigh     w=0.5u    l=73.5u
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
+
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
+xw2p      v2p       0         cparasitic c=5f
+xw2n      v2n       0         cparasitic c=5f
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
 
 .control
 set num_threads=1
@@ -107,10 +138,10 @@ end
 
 * npn13G2 devices, collector and emitter nodes
 set collectors = ( v1n v1p v1p v1n v1p v1n v1p v1n v1p v1n
-+                  xcm.xc xcm.cc xcm.xc xcm.cc )
-set emitters   = ( xota.xa1.e1 xota.xa1.e2 xota.xb1.e1 xota.xb1.e2 xota.xb2.e1
-+                  xota.xb2.e2 xota.xb3.e1 xota.xb3.e2 xota.xb4.e1 xota.xb4.e2
-+                  xcm.e1 xcm.e2 xcm.e3 xcm.e4 )
++                  xcm1.xc xcm1.cc xcm1.xc xcm1.cc )
+set emitters   = ( xo11.xa1.e1 xo11.xa1.e2 xo11.xb1.e1 xo11.xb1.e2 xo11.xb2.e1
++                  xo11.xb2.e2 xo11.xb3.e1 xo11.xb3.e2 xo11.xb4.e1 xo11.xb4.e2
++                  xcm1.e1 xcm1.e2 xcm1.e3 xcm1.e4 )
 let devices = $#collectors
 
 
@@ -127,35 +158,35 @@ if ok ne 1
 end
 let cm_op = (v(v1p) + v(v1n))/2
 let v1_cm_error_mv = 1000*(cm_op - v(vcm))
-let fixed      = @n.xota.xlfp.nsg13_hv_pmos[ids]
-let controlled = @n.xota.xlcp.nsg13_hv_pmos[ids]
+let fixed      = @n.xo11.xlfp.nsg13_hv_pmos[ids]
+let controlled = @n.xo11.xlcp.nsg13_hv_pmos[ids]
 let ctl_share  = controlled/(fixed + controlled)
 
 * saturation margins, smallest of each group
-let margin = abs(@n.xota.xlfp.nsg13_hv_pmos[vds]) - abs(@n.xota.xlfp.nsg13_hv_pmos[vdss])
-let other  = abs(@n.xota.xlfn.nsg13_hv_pmos[vds]) - abs(@n.xota.xlfn.nsg13_hv_pmos[vdss])
+let margin = abs(@n.xo11.xlfp.nsg13_hv_pmos[vds]) - abs(@n.xo11.xlfp.nsg13_hv_pmos[vdss])
+let other  = abs(@n.xo11.xlfn.nsg13_hv_pmos[vds]) - abs(@n.xo11.xlfn.nsg13_hv_pmos[vdss])
 let margin = (margin + other - abs(margin - other))/2
-let other  = abs(@n.xota.xlcp.nsg13_hv_pmos[vds]) - abs(@n.xota.xlcp.nsg13_hv_pmos[vdss])
+let other  = abs(@n.xo11.xlcp.nsg13_hv_pmos[vds]) - abs(@n.xo11.xlcp.nsg13_hv_pmos[vdss])
 let margin = (margin + other - abs(margin - other))/2
-let other  = abs(@n.xota.xlcn.nsg13_hv_pmos[vds]) - abs(@n.xota.xlcn.nsg13_hv_pmos[vdss])
+let other  = abs(@n.xo11.xlcn.nsg13_hv_pmos[vds]) - abs(@n.xo11.xlcn.nsg13_hv_pmos[vdss])
 let load_margin_v = (margin + other - abs(margin - other))/2
 
-let lowest = v(xota.xa1.tail)
-let margin = @n.xota.xa1.xmt.nsg13_hv_nmos[vds] - @n.xota.xa1.xmt.nsg13_hv_nmos[vdss]
+let lowest = v(xo11.xa1.tail)
+let margin = @n.xo11.xa1.xmt.nsg13_hv_nmos[vds] - @n.xo11.xa1.xmt.nsg13_hv_nmos[vdss]
 foreach unit xb1 xb2 xb3 xb4
-  let vds = v(xota.{$unit}.tail)
+  let vds = v(xo11.{$unit}.tail)
   let lowest = (lowest + vds - abs(lowest - vds))/2
-  let other = @n.xota.{$unit}.xmt.nsg13_hv_nmos[vds] - @n.xota.{$unit}.xmt.nsg13_hv_nmos[vdss]
+  let other = @n.xo11.{$unit}.xmt.nsg13_hv_nmos[vds] - @n.xo11.{$unit}.xmt.nsg13_hv_nmos[vdss]
   let margin = (margin + other - abs(margin - other))/2
 end
 let ota_tail_vds_min_v = lowest
 let ota_tail_margin_v  = margin
 
-let margin = @n.xcm.xmt1.nsg13_hv_nmos[vds] - @n.xcm.xmt1.nsg13_hv_nmos[vdss]
-let other  = @n.xcm.xmt2.nsg13_hv_nmos[vds] - @n.xcm.xmt2.nsg13_hv_nmos[vdss]
+let margin = @n.xcm1.xmt1.nsg13_hv_nmos[vds] - @n.xcm1.xmt1.nsg13_hv_nmos[vdss]
+let other  = @n.xcm1.xmt2.nsg13_hv_nmos[vds] - @n.xcm1.xmt2.nsg13_hv_nmos[vdss]
 let cmfb_tail_margin_v = (margin + other - abs(margin - other))/2
-let margin = @n.xcm.xmcx.nsg13_hv_nmos[vds] - @n.xcm.xmcx.nsg13_hv_nmos[vdss]
-let other  = @n.xcm.xmcc.nsg13_hv_nmos[vds] - @n.xcm.xmcc.nsg13_hv_nmos[vdss]
+let margin = @n.xcm1.xmcx.nsg13_hv_nmos[vds] - @n.xcm1.xmcx.nsg13_hv_nmos[vdss]
+let other  = @n.xcm1.xmcc.nsg13_hv_nmos[vds] - @n.xcm1.xmcc.nsg13_hv_nmos[vdss]
 let cascode_margin_v = (margin + other - abs(margin - other))/2
 
 let lowest  = 10

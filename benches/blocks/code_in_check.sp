@@ -5,17 +5,27 @@
 .include corner.sp
 .include ../../cells/bias.sp
 .include ../../cells/code_in.sp
+.include ../../cells/unit_pair.sp
+.include ../../cells/unit_input.sp
+.include ../../cells/unit_half.sp
+.include ../../cells/unit_quarter.sp
 .include ../../cells/unit_lsb.sp
+.include ../../cells/cmfb.sp
+.include ../../cells/ota11.sp
+.include ../../cells/ota22.sp
+.include ../../cells/ota34_core.sp
 .include ../../cells/ota_boost.sp
+.include ../../cells/buffer.sp
 
 .option method=gear reltol=1e-4
 
 .param itune={itune_ua*1u} iref=50u code=0
+.param ramp=0 t_ramp=100n
 
 *------------------------------------------------------------------------------
 * Supply, pin currents and bias
 *------------------------------------------------------------------------------
-vsup      sup       0         {vsup}
+vsup      sup       0         dc {vsup}         pwl(0 {vsup*(1-ramp)} {t_ramp} {vsup})
 rsup      sup       vdd       1
 vcodemeter vdd      vddcode   0
 itune     sup       itune     {itune}
@@ -40,19 +50,51 @@ rb2       drive2    b2        1k
 xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vddcode   0         code_in
 
 *------------------------------------------------------------------------------
-* Boost DAC as the load
+* Boost DAC on the VO node
 *------------------------------------------------------------------------------
-vinput    input     0         1.45
+vinput    input     0         dc 1.45          pwl(0 {1.45*(1-ramp)} {t_ramp} 1.45)
 rinp      input     inp       50
 rinn      input     inn       50
-enode     node      0         vcm       0         1
-xboost    inp       inn       node      node      t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
+xboost    inp       inn       vop       von       t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
 cwiret0   t0        0         10f
 cwiret1   t1        0         10f
 cwiret2   t2        0         10f
 cwirec0   c0        0         10f
 cwirec1   c1        0         10f
 cwirec2   c2        0         10f
+
+xcore     v2p       v2n       vop       von       vop       von       vcm       vcas      vtn       vpb       vdd       0         ota34_core
+xbuf      vop       von       outp      outn      vcm       vnb       vdd       0         buffer
+cloadp    outp      0         100f
+cloadn    outn      0         100f
+
+*------------------------------------------------------------------------------
+* V1 and V2
+*------------------------------------------------------------------------------
+xo11      inp       inn       vop       von       v1p       v1n       ctl1      vtn       vpb       vdd       0         ota11
+xcm1      v1p       v1n       vcm       ctl1      vcas      vtn       vdd       0         cmfb
+xc1p      v1p       0         cap_cmim  w=24.2u   l=24.2u
+xc1n      v1n       0         cap_cmim  w=24.2u   l=24.2u
+xo22      v1p       v1n       vop       von       v2p       v2n       ctl2      vtn       vpb       vdd       0         ota22
+xcm2      v2p       v2n       vcm       ctl2      vcas      vtn       vdd       0         cmfb
+
+* rest resistors and wire loads
+xr1p      v1p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr1n      v1n       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2p      v2p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2n      v2n       vrest     0         rhigh     w=0.5u    l=73.5u
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
+xw1p      v1p       0         cparasitic c=15f
+xw1n      v1n       0         cparasitic c=15f
+xw2p      v2p       0         cparasitic c=5f
+xw2n      v2n       0         cparasitic c=5f
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
 
 .control
 set num_threads=1
@@ -205,7 +247,11 @@ foreach segment $segments
   let other = vecmin(v(xboost.{$segment}.tail))
   let lowest = (lowest + other - abs(lowest - other))/2
   foreach pair 1 3
-    let other = vecmax(v(node) - v(xboost.{$segment}.e{$pair}))
+    let other = vecmax(v(vop) - v(xboost.{$segment}.e{$pair}))
+    let highest = (highest + other + abs(highest - other))/2
+  end
+  foreach pair 2 4
+    let other = vecmax(v(von) - v(xboost.{$segment}.e{$pair}))
     let highest = (highest + other + abs(highest - other))/2
   end
 end

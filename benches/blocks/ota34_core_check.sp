@@ -4,11 +4,15 @@
 
 .include corner.sp
 .include ../../cells/bias.sp
+.include ../../cells/code_in.sp
 .include ../../cells/unit_pair.sp
+.include ../../cells/unit_input.sp
 .include ../../cells/unit_half.sp
 .include ../../cells/unit_quarter.sp
 .include ../../cells/unit_lsb.sp
 .include ../../cells/cmfb.sp
+.include ../../cells/ota11.sp
+.include ../../cells/ota22.sp
 .include ../../cells/ota34_core.sp
 .include ../../cells/ota_boost.sp
 .include ../../cells/buffer.sp
@@ -19,7 +23,7 @@
 .param ramp=0 currents=1 open=1 t_ramp=100n
 
 *------------------------------------------------------------------------------
-* Supply, pin currents and bias
+* Supply, pin currents, input and code pins
 *------------------------------------------------------------------------------
 vsup      sup       0         dc {vsup}         pwl(0 {vsup*(1-ramp)} {t_ramp} {vsup})
 rsup      sup       vdd       1
@@ -29,48 +33,30 @@ vtunepin  tunefeed  itune     0
 iref      sup       iref      {iref*currents}
 rref      sup       iref      1meg
 
-xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
-
-*------------------------------------------------------------------------------
-* Inputs and code ties
-*------------------------------------------------------------------------------
-* V2 comes from the OTA22 side through 1 kOhm at vcm, where its loop holds it,
-* and the input through 50 Ohm per side.
 vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 rinp      input     inp       50
 rinn      input     inn       50
-elevel    level     0         vcm       0         1
-rv2p      level     v2p       1k
-rv2n      level     v2n       1k
-cwire2p   v2p       0         15f
-cwire2n   v2n       0         15f
 
-* The steering gates are tied to the rails for code 0 or 7, as the receiver
-* leaves them. With the receiver itself in the node, the operating point from
-* zero failed at 7 of 13 corner and itune points, and at none with the ties;
-* code_in_check.sp drives the real DAC from the real receiver.
-rtie0     t0        vdd       {1 + (1-code)*1e12}
-rtie1     t1        vdd       {1 + (1-code)*1e12}
-rtie2     t2        vdd       {1 + (1-code)*1e12}
-rtie3     t0        0         {1 + code*1e12}
-rtie4     t1        0         {1 + code*1e12}
-rtie5     t2        0         {1 + code*1e12}
-rtie6     c0        vdd       {1 + code*1e12}
-rtie7     c1        vdd       {1 + code*1e12}
-rtie8     c2        vdd       {1 + code*1e12}
-rtie9     c0        0         {1 + (1-code)*1e12}
-rtie10    c1        0         {1 + (1-code)*1e12}
-rtie11    c2        0         {1 + (1-code)*1e12}
+* code 0 or 7, static at vdig
+vb0       drive0    0         {vdig*code}
+vb1       drive1    0         {vdig*code}
+vb2       drive2    0         {vdig*code}
+rb0       drive0    b0        1k
+rb1       drive1    b1        1k
+rb2       drive2    b2        1k
+
+xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
+xcode     b0        b1        b2        t0        t1        t2        c0        c1        c2        vnb       vdd       0         code_in
 
 *------------------------------------------------------------------------------
 * VO node
 *------------------------------------------------------------------------------
 xcore     v2p       v2n       vop       von       sensep    sensen    vcm       vcas      vtn       vpb       vdd       0         ota34_core
 xboost    inp       inn       vop       von       t0        t1        t2        c0        c1        c2        vcm       vtn       0         ota_boost
-xrestp    vop       vrest     0         rhigh     w=0.5u    l=73.5u
-xrestn    von       vrest     0         rhigh     w=0.5u    l=73.5u
-cwirep    vop       0         25f
-cwiren    von       0         25f
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
 
 * The loop opens at the sense inputs for AC only, as in cmfb_check.sp.
 lsensep   vop       sensep    {1e-12 + open*10}
@@ -79,22 +65,34 @@ ctestp    test      sensep    {1e-18 + open*1e-3}
 ctestn    test      sensen    {1e-18 + open*1e-3}
 vtest     test      0         dc 0 ac 1
 
-*------------------------------------------------------------------------------
-* Loads on VO
-*------------------------------------------------------------------------------
-* buffer, and the VO groups of OTA11 and OTA22 with their collectors held at
-* the V1 and V2 level
+* buffer and its load
 xbuf      vop       von       outp      outn      vcm       vnb       vdd       0         buffer
 cloadp    outp      0         100f
 cloadn    outn      0         100f
-xo11b1    vop       von       level     level     vtn       0         unit_pair
-xo11b2    vop       von       level     level     vtn       0         unit_pair
-xo11b3    vop       von       level     level     vtn       0         unit_pair
-xo11b4    vop       von       level     level     vtn       0         unit_pair
-xo22b1    vop       von       level     level     vtn       0         unit_pair
-xo22b2    vop       von       level     level     vtn       0         unit_pair
-xo22b3    vop       von       level     level     vtn       0         unit_half
-xo22b4    vop       von       level     level     vtn       0         unit_quarter
+
+*------------------------------------------------------------------------------
+* V1 and V2, loops closed
+*------------------------------------------------------------------------------
+xo11      inp       inn       vop       von       v1p       v1n       ctl1      vtn       vpb       vdd       0         ota11
+xcm1      v1p       v1n       vcm       ctl1      vcas      vtn       vdd       0         cmfb
+xc1p      v1p       0         cap_cmim  w=24.2u   l=24.2u
+xc1n      v1n       0         cap_cmim  w=24.2u   l=24.2u
+xo22      v1p       v1n       vop       von       v2p       v2n       ctl2      vtn       vpb       vdd       0         ota22
+xcm2      v2p       v2n       vcm       ctl2      vcas      vtn       vdd       0         cmfb
+
+xr1p      v1p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr1n      v1n       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2p      v2p       vrest     0         rhigh     w=0.5u    l=73.5u
+xr2n      v2n       vrest     0         rhigh     w=0.5u    l=73.5u
+
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
+xw1p      v1p       0         cparasitic c=15f
+xw1n      v1n       0         cparasitic c=15f
+xw2p      v2p       0         cparasitic c=5f
+xw2n      v2n       0         cparasitic c=5f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
 
 .control
 set num_threads=1

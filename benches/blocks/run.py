@@ -9,6 +9,7 @@ import math
 import os
 import re
 import shutil
+import struct
 import subprocess
 import sys
 import time
@@ -53,6 +54,10 @@ SOLVERS = {"sparse":         "",
            "klu":            ".option klu",
            "sparse_gmin3":   ".option gminfactor=3",
            "klu_gmin3":      ".option klu gminfactor=3"}
+
+# Power-up that gives the nodesets of a run no setting solves from zero
+POWERUP_TRAN = "tran 5n 1.5u"
+POWERUP_RAW  = "powerup.raw"
 
 LIBRARIES = [("cornerMOSlv.lib", "mos"), ("cornerMOShv.lib", "mos"), ("cornerRES.lib", "res"),
              ("cornerCAP.lib", "cap"), ("cornerHBT.lib", "hbt"), ("cornerDIO.lib", "dio")]
@@ -159,6 +164,58 @@ def header(corner, values, itune_ua, solver):
     return "\n".join(lines)
 
 
+def powerup_deck(deck_text, deck_folder):
+    """The bench's netlist with its supply ramp as the only analysis."""
+    netlist = deck_text[:deck_text.index(".control")]
+    lines = []
+    for line in netlist.splitlines():
+        include = re.match(r"\.include\s+(\S+)\s*$", line.strip(), re.IGNORECASE)
+        if include and (deck_folder / include.group(1)).exists():
+            line = f".include {(deck_folder / include.group(1)).resolve()}"
+        lines.append(line)
+    params = set(re.findall(r"\b(\w+)=", " ".join(line for line in lines
+                                                    if line.lower().startswith(".param"))))
+    control = [".control", "set num_threads=1", "option rshunt=1e12 interp"]
+    control += [f"alterparam {name}" for name in ("ramp=1", "open=0") if name.split("=")[0] in params]
+    control += ["reset", POWERUP_TRAN, f"write {POWERUP_RAW}", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_last_point(raw):
+    """Node names and their values at the last point of a binary ngspice raw file."""
+    head, _, body = raw.partition(b"Binary:\n")
+    text = head.decode(errors="replace")
+    count = int(re.search(r"No\. Variables:\s*(\d+)", text).group(1))
+    points = int(re.search(r"No\. Points:\s*(\d+)", text).group(1))
+    names = [line.split()[1] for line in text.split("\nVariables:", 1)[1].strip().splitlines()[:count]]
+    if points < 1 or len(body) < 8 * count * points:
+        return {}
+    values = struct.unpack(f"<{count}d", body[8 * count * (points - 1):8 * count * points])
+    return dict(zip(names, values))
+
+
+def nodesets(state):
+    """Nodeset lines for every node voltage of a state, branch currents left out."""
+    lines = []
+    for name, value in state.items():
+        node = re.fullmatch(r"v\((.+)\)", name)
+        if node and "#" not in name and math.isfinite(value):
+            lines.append(f".nodeset v({node.group(1)})={value:.6e}")
+    return lines
+
+
+def powerup_hints(deck, folder):
+    (folder / "powerup.sp").write_text(powerup_deck(deck.read_text(), deck.parent))
+    text, code = simulate(folder / "powerup.sp", folder)
+    (folder / "ngspice_powerup.log").write_text(text)
+    raw = folder / POWERUP_RAW
+    if code != 0 or not raw.exists():
+        return []
+    state = read_last_point(raw.read_bytes())
+    raw.unlink()
+    return nodesets(state)
+
+
 def simulate(deck, folder):
     try:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, text=True,
@@ -179,9 +236,20 @@ def run_one(job):
                 folder / ".spiceinit")
 
     # Newton and gmin stepping on these circuits are chaotic: a point that one
-    # setting misses, another finds from zero. No run gets node hints.
-    for solver in SOLVERS:
-        (folder / "corner.sp").write_text(header(corner, values, itune_ua, solver))
+    # setting misses, another finds. A run that the first setting cannot solve
+    # from zero takes node hints from its own supply ramp, never from typical
+    # levels, and the other settings from zero come last.
+    attempts = [("sparse", False)] + [(solver, True) for solver in SOLVERS] \
+             + [(solver, False) for solver in SOLVERS if solver != "sparse"]
+    hints = None
+    for setting, hinted in attempts:
+        if hinted and hints is None:
+            hints = powerup_hints(deck, folder)
+        if hinted and not hints:
+            continue
+        solver = setting + ("_powerup" if hinted else "")
+        lines  = header(corner, values, itune_ua, setting)
+        (folder / "corner.sp").write_text(lines + ("\n".join(hints) + "\n" if hinted else ""))
         text, code = simulate(deck, folder)
         (folder / f"ngspice_{solver}.log").write_text(text)
         if not NO_SOLUTION.search(text):

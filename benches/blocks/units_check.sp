@@ -10,15 +10,20 @@
 .include ../../cells/unit_half.sp
 .include ../../cells/unit_quarter.sp
 .include ../../cells/unit_lsb.sp
+.include ../../cells/cmfb.sp
+.include ../../cells/ota34_core.sp
+.include ../../cells/ota_boost.sp
+.include ../../cells/buffer.sp
 
 .option method=gear reltol=1e-4
 
 .param itune={itune_ua*1u} iref=50u input=1.45
+.param ramp=0 t_ramp=100n
 
 *------------------------------------------------------------------------------
 * Supply, pin currents and bias
 *------------------------------------------------------------------------------
-vsup      sup       0         {vsup}
+vsup      sup       0         dc {vsup}         pwl(0 {vsup*(1-ramp)} {t_ramp} {vsup})
 rsup      sup       vdd       1
 itune     sup       tunefeed  {itune}
 rtune     sup       tunefeed  1meg
@@ -40,41 +45,62 @@ xcode     b0        b1        b2        ton       toff      tspare    con       
 *------------------------------------------------------------------------------
 * Sources
 *------------------------------------------------------------------------------
-* The input pairs see the external input through 50 Ohm, the others an
-* internal node through the 1/gm of the OTA34 VO group.
-vinput    input     0         {input}
+* The input pairs see the pins through 50 Ohm. The others sit on the VO node
+* of a core whose V2 inputs are on the same pins, with the DAC, the buffer
+* and the VO loop of the biquad.
+vinput    input     0         dc {input}        pwl(0 {input*(1-ramp)} {t_ramp} {input})
 vinp      inpac     input     dc 0 ac  0.5
 vinn      innac     input     dc 0 ac -0.5
 rinp      inpac     inp       50
 rinn      innac     inn       50
+xwip      inp       0         cparasitic c=30f
+xwin      inn       0         cparasitic c=30f
 
-elevel    level     0         vcm       0         1
-vnodep    nodepac   level     dc 0 ac  0.5
-vnoden    nodenac   level     dc 0 ac -0.5
-rnodep    nodepac   nodep     390
-rnoden    nodenac   noden     390
+xcore     inp       inn       vop       von       vop       von       vcm       vcas      vtn       vpb       vdd       0         ota34_core
+xboost    inp       inn       vop       von       ton       toff      tspare    con       coff      cspare    vcm       vtn       0         ota_boost
+xbuf      vop       von       outp      outn      vcm       vnb       vdd       0         buffer
+cloadp    outp      0         100f
+cloadn    outn      0         100f
+xrop      vop       vrest     0         rhigh     w=0.5u    l=73.5u
+xron      von       vrest     0         rhigh     w=0.5u    l=73.5u
+xwop      vop       0         cparasitic c=10f
+xwon      von       0         cparasitic c=10f
+xwvt      vtn       0         cparasitic c=50f
+xwvp      vpb       vdd       cparasitic c=50f
+
+*------------------------------------------------------------------------------
+* Collector node
+*------------------------------------------------------------------------------
+* Both collectors of every unit meet on one node, so the signal currents
+* cancel there and each meter reads the short-circuit current. The node
+* carries 3.75 Iu in load units of Iu/10, 30 fixed and 8 under its own
+* common-mode amplifier, as V1 is split.
+xloadfix  coll      vpb       vdd       vdd       sg13_hv_pmos w=120u l=0.5u ng=30
+xloadctl  coll      ctl       vdd       vdd       sg13_hv_pmos w=32u  l=0.5u ng=8
+xcm       coll      coll      vcm       ctl       vcas      vtn       vdd       0         cmfb
+xrcoll    coll      vrest     0         rhigh     w=0.5u    l=73.5u
 
 * collector meters, one pair per cell
-vpairp    level     pairp     0
-vpairn    level     pairn     0
-vinputp   level     inputp    0
-vinputn   level     inputn    0
-vhalfp    level     halfp     0
-vhalfn    level     halfn     0
-vquartp   level     quartp    0
-vquartn   level     quartn    0
-vlsbonp   level     lsbonp    0
-vlsbonn   level     lsbonn    0
-vlsboffp  level     lsboffp   0
-vlsboffn  level     lsboffn   0
+vpairp    coll      pairp     0
+vpairn    coll      pairn     0
+vinputp   coll      inputp    0
+vinputn   coll      inputn    0
+vhalfp    coll      halfp     0
+vhalfn    coll      halfn     0
+vquartp   coll      quartp    0
+vquartn   coll      quartn    0
+vlsbonp   coll      lsbonp    0
+vlsbonn   coll      lsbonn    0
+vlsboffp  coll      lsboffp   0
+vlsboffn  coll      lsboffn   0
 
 *------------------------------------------------------------------------------
 * Units
 *------------------------------------------------------------------------------
-xpair     nodep     noden     pairp     pairn     vtn       0         unit_pair
+xpair     vop       von       pairp     pairn     vtn       0         unit_pair
 xinput    inp       inn       inputp    inputn    vtn       0         unit_input
-xhalf     nodep     noden     halfp     halfn     vtn       0         unit_half
-xquarter  nodep     noden     quartp    quartn    vtn       0         unit_quarter
+xhalf     vop       von       halfp     halfn     vtn       0         unit_half
+xquarter  vop       von       quartp    quartn    vtn       0         unit_quarter
 xlsbon    inp       inn       lsbonp    lsbonn    ton       con       vcm       vtn       0         unit_lsb
 xlsboff   inp       inn       lsboffp   lsboffn   toff      coff      vcm       vtn       0         unit_lsb
 
@@ -222,12 +248,14 @@ if ok ne 1
   echo "stopped: no solution"
   quit
 end
-let gm_pair    = real(i(vpairp) - i(vpairn))
-let gm_input   = real(i(vinputp) - i(vinputn))
-let gm_half    = real(i(vhalfp) - i(vhalfn))
-let gm_quarter = real(i(vquartp) - i(vquartn))
-let gm_lsb     = real(i(vlsbonp) - i(vlsbonn))
-let gm_lsb_off = real(i(vlsboffp) - i(vlsboffn))
+let node       = v(vop) - v(von)
+let pins       = v(inp) - v(inn)
+let gm_pair    = real((i(vpairp) - i(vpairn))/node)
+let gm_input   = real((i(vinputp) - i(vinputn))/pins)
+let gm_half    = real((i(vhalfp) - i(vhalfn))/node)
+let gm_quarter = real((i(vquartp) - i(vquartn))/node)
+let gm_lsb     = real((i(vlsbonp) - i(vlsbonn))/pins)
+let gm_lsb_off = real((i(vlsboffp) - i(vlsboffn))/pins)
 let pair_u            = resistance/(1/gm_pair - resistance)
 let half_over_pair    = gm_half/gm_pair
 let quarter_over_pair = gm_quarter/gm_pair
