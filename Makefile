@@ -69,12 +69,12 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 
 .PHONY: plots
 
-# The model at tt, and thd and nominal psrr at every corner, three runs at
-# once. signoff sim is no sign-off and its status is not the figures', so
-# plots.py fails on any figure that a run did not leave.
+# Nominal psrr at every corner, three runs at once; the other plots read the
+# last 'make signoff'. signoff sim is no sign-off and its status is not the
+# figures', so plots.py fails on any figure that a run did not leave.
 plots:
 	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
-	{ echo "model tt"; for corner in $(CORNERS); do echo "thd $$corner"; echo "psrr $$corner"; done; } | \
-	  xargs -P 3 -L 1 sh -c 'out=$(PLOTS)/$$0; [ $$0 = model ] || out=$$out\_$$1; \
-	    signoff sim $(CONFIG) $$0 --corner $$1 --samples 0 --out $$out > $$out.log 2>&1; true'
+	for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -I CORNER sh -c 'signoff sim $(CONFIG) psrr --corner CORNER --samples 0 \
+	    --out $(PLOTS)/psrr_CORNER > $(PLOTS)/psrr_CORNER.log 2>&1; true'
 	python3 doc/plots.py --runs $(PLOTS) --out doc

@@ -101,7 +101,8 @@ the next table, with the fix taken and the test or run that covers it.
      - serious
      - First weak NMOS pull-downs held on until both currents flow; they
        forward-biased junctions (R10) and were replaced by 200 kOhm rest
-       resistors to a vdd divider. Still open at 1.65 V (fast_cold).
+       resistors to a vdd divider. Still open at 1.84 V (slow_hot, core
+       extracted).
      - ``vce`` scenarios ``late_bias``, ``itune_first``, ``iref_first``;
        ``startup`` with both orders
 
@@ -168,8 +169,9 @@ model cards. The findings with a failing case are listed in the next table.
      - NMOS cascodes on the CMFB sense collectors with their gate on vcas, a
        ground-referenced level 0.6 V above vcm. The node hold is gone; 200
        kOhm rest resistors tie V1, V2 and VO to a vdd divider, so no node
-       floats and no junction is driven. The bias scenarios still reach
-       1.65 V at fast_cold (open, design note 4.1).
+       floats and no junction is driven. The power-up scenarios still reach
+       1.84 V at slow_hot and 1.69 V at fast_cold with the core extracted
+       (open, design note 4.1).
      - ``vce`` scenarios ``ramp``, ``late_bias``, ``itune_first`` and
        ``iref_first`` at every corner
    * - R11

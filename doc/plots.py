@@ -2,12 +2,14 @@
 # ----------------------------------------------------------------------------
 # plots.py  datasheet plots from the plot runs
 # ----------------------------------------------------------------------------
-# Reads the runs that 'make plots' leaves in build/plots and writes small PNGs
-# into doc/. Every plot names its source in its title.
+# Reads the last sign-off run of the biquad (make signoff) and the nominal
+# supply-rejection runs that 'make plots' leaves in build/plots, and writes
+# small PNGs into doc/. Every plot names its source in its title.
 
 import argparse
 import csv
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -67,16 +69,28 @@ def model_folder(run):
     return folders[0]
 
 
-def read_row(run, row):
-    """Value of one row at one corner from a signoff sim run's values.csv."""
+def read_row(run, row, where=None):
+    """Value of one row, at one corner where the run holds several, from a run's values.csv."""
     path = run / "spec" / "values.csv"
     if not path.is_file():
         raise PlotError(f"{path} is missing")
     with open(path, newline="") as table:
-        values = [line for line in csv.DictReader(table) if line["row"] == row]
+        values = [line for line in csv.DictReader(table)
+                  if line["row"] == row and where in (None, line["where"])]
     if len(values) != 1:
         raise PlotError(f"{path} holds {len(values)} values of {row}, not one")
     return float(values[0]["value"])
+
+
+def read_printed(run, bench, corner, name, log="run.log"):
+    """Last value that one bench printed under a name at one corner of a signoff run."""
+    path = run / "spec" / bench / corner / log
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    if not found:
+        raise PlotError(f"{path} prints no {name}")
+    return float(found[-1])
 
 
 # ----------------------------------------------------------------------------
@@ -124,19 +138,19 @@ def phase_plot(folder, target):
     plt.close(figure)
 
 
-def corner_plot(runs, target):
-    thd = [read_row(runs / f"thd_{corner}", "thd") for corner in CORNERS]
-    psrr = [read_row(runs / f"psrr_{corner}", "psrr") for corner in CORNERS]
+def corner_plot(signoff, runs, target):
+    thd = [read_printed(signoff, "thd", corner, "thd_dbc", "post.log") for corner in CORNERS]
+    psrr = [read_printed(runs / f"psrr_{corner}", "psrr", corner, "psrr_db") for corner in CORNERS]
     figure, (left, right) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     places = np.arange(len(CORNERS))
     left.bar(places, thd, color="tab:blue")
     left.axhline(-36, color="red", linewidth=0.8)
     left.set_ylabel("THD (dBc)")
-    left.set_title("THD, 200 mVppd at 50 MHz, code 7", fontsize=8)
+    left.set_title("THD, 200 mVppd at 50 MHz, code 7\n(sign-off run)", fontsize=8)
     right.bar(places, psrr, color="tab:green")
     right.axhline(35, color="red", linewidth=0.8)
     right.set_ylabel("PSRR (dB)")
-    right.set_title("PSRR at 100 MHz, worst code, nominal", fontsize=8)
+    right.set_title("PSRR at 100 MHz, worst code\n(nominal, make plots)", fontsize=8)
     for axes in (left, right):
         axes.set_xticks(places, CORNERS, rotation=30, fontsize=7)
         axes.grid(True, axis="y", linewidth=0.3)
@@ -176,17 +190,18 @@ def eye_plot(model, target):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots.")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "boost_biquad")
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "plots")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     options = parser.parse_args(argv)
     try:
-        folder = model_folder(options.runs / "model")
+        folder = model_folder(options.signoff)
         elements = json.loads((folder / "model_elements.json").read_text())
         model = Biquad(elements)
         boost_plot(folder, model, options.out / "boost_codes.png")
         phase_plot(folder, options.out / "phase_code.png")
         eye_plot(model, options.out / "eye_model.png")
-        corner_plot(options.runs, options.out / "thd_psrr_corners.png")
+        corner_plot(options.signoff, options.runs, options.out / "thd_psrr_corners.png")
     except (PlotError, OSError, ValueError) as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1

@@ -25,43 +25,42 @@ the datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-The figures below are from one `signoff run signoff/boost_biquad.toml` on the
-schematic (the drawn core is not yet in the biquad's netlist), each the worst
-of the five corners (tt, slow_cold, slow_hot, fast_cold, fast_hot) with the
+The figures below are from the clean-clone run of `.ci/run` on commit
+7e21880 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
+drawn core `ota34_core` extracted, each the worst of the five corners with the
 corner that gives it. The supply rejection is the worst of 20 fixed-seed
-mismatch samples at tt.
+mismatch samples at tt. The datasheet gives every corner, and marks the few
+runs that had not finished when it was written.
 
 | figure | worst | corner | limit |
 |---|---|---|---|
-| pole frequency error after trim | 0.18 % | fast_hot | at most 5 % |
-| trimmed itune | 24 to 112 uA | fast_cold, slow_hot | 20 to 200 uA |
-| top-code boost | 12.41 dB | slow_hot | at least 12 dB |
+| pole frequency error after trim | 0.42 % | slow_cold | at most 5 % |
+| top-code boost | 12.35 dB | slow_hot | at least 12 dB |
 | smallest boost step | 1.00 dB | slow_hot | at least 0.01 dB |
-| largest boost error, eight codes | 0.02 dB at tt, 0.26 dB | slow_hot | 1 dB at tt, 1.5 dB |
-| phase spread at 400 MHz, code 7 against 0 | 6.6 deg | slow_cold | at most 10 deg |
-| THD, 200 mVppd at 50 MHz, code 7 | -46.8 dBc | fast_cold | at most -36 dBc |
-| supply rejection at 100 MHz, worst code | 59.5 dB | tt, sample 11 | at least 35 dB |
-| supply power, code 7 | 8.94 mW | tt | at most 25 mW |
-| least CMFB phase margin | 75.4 deg | fast_cold | at least 50 deg |
-| output noise, 10 MHz to 1 GHz (estimate from .noise) | 411 uV rms | slow_hot | 1500 (stretch) |
-| VO common-mode step on a code change | 58 mV | fast_cold | at most 100 mV |
-| 400 MHz gain after a 1 Vppd burst | 0.55 dB | fast_cold | at most 1 dB |
-| common-mode settling after power-up, four orders | 98 ns | slow_hot | at most 2000 ns |
-| smallest tail VDS at the trim | 0.30 V | slow_hot | at least 0.2 V |
-| largest VCE, bias scenarios | 1.65 V (missed) | fast_cold | at most 1.5 V |
+| largest boost error, eight codes | 0.43 dB | fast_cold | 1 dB at tt, 1.5 dB |
+| phase spread at 400 MHz, code 7 against 0 | 6.4 deg | slow_cold | at most 10 deg |
+| THD, 200 mVppd at 50 MHz, code 7 | -49.0 dBc | fast_cold | at most -36 dBc |
+| supply rejection at 100 MHz, worst code | 61.9 dB | tt, sample 11 | at least 35 dB |
+| supply power, code 7 | 9.69 mW | tt | at most 25 mW |
+| least CMFB phase margin | 62.2 deg | fast_cold | at least 50 deg |
+| model against transistors, boost over eight codes | 0.029 dB | tt | at most 1 dB |
+| eye opening on the model (stretch) | 94.5 % | tt | at least 60 % |
+| largest VCE, stress scenarios | 1.84 V (missed) | slow_hot | at most 1.5 V |
 
 The drawn core `ota34_core` passes `signoff run signoff/ota34_core.toml` on
-its extraction: no DRC violation, LVS match, 9163 um2, and a VO common-mode
-phase margin of 62 deg or more at every corner. What is not met or not built
-yet is listed, with its reason, in `signoff/pending`, which CI prints.
-`.ci/run` on a clean clone took 1831 s on 8 cores.
+its extraction: no DRC violation, LVS match, 9163 um2. What is not met is
+listed, with its reason, in `signoff/pending`, which CI prints. `.ci/run` on a
+clean clone of 7e21880 took more than 46 minutes on 8 cores while other
+simulations shared the machine; the previous clean-clone run, on an idle
+machine, took 1831 s.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the chip
 machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3
-with numpy, scipy and pytest runs the measurements and their tests.
+with numpy, scipy and pytest runs the measurements, the model and their tests, and
+matplotlib draws the datasheet plots.
 
 ## Use
 
@@ -71,6 +70,7 @@ The main bench at typical, the tests, the drawn core and the block benches:
     make test
     make layout
     make blocks
+    make plots
 
 `make signoff` runs every configuration in `signoff/` as CI does, and
 `.ci/run` installs what it needs and runs both.
