@@ -11,8 +11,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test sim signoff clean
 
-# unit tests of the measurement code
-test:
+# unit tests of the measurement code, the model and the benches; the trim's
+# tests simulate the drawn core as extracted, so the layout comes first
+test: layout
 	python3 -m pytest -q tests
 
 # one bench at one corner, while designing

@@ -40,7 +40,7 @@ IREF             = 50e-6        # A
 ITUNE_DEFAULT_UA = 50.0
 SUPPLY_RAMP      = 100e-9       # s
 BIAS_RAMP        = 100e-9       # s
-SETTLE           = 1e-6         # s, power-up before a signal scenario
+SETTLE           = 500e-9       # s, power-up before a signal scenario (start-up settles within 100 ns of the ramp)
 
 GROUND           = {"0", "gnd"}
 NGSPICE_FAILURES = re.compile(r"\berror\b|timestep too small|simulation\(s\) aborted",

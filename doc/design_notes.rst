@@ -24,11 +24,9 @@ state (tt, code 0, itune 50 uA: VO 1.40777 V at the end of the ramp and
 1.40777 V from Newton). The circuit has one operating point there and the
 simulator fails to reach it from zero, so every bench now takes its operating
 point from ``benches/powerup.sp``: a 100 ns ramp of vdd, itune, iref and the
-input level, 1.4 us of settling, and the end state as nodesets of 90 nodes
+input level, then settling, and the end state as nodesets
 (``benches/nodesets.sp``) for the Newton solution that follows. Nodesets on
-30 nodes were not enough. At slow_hot an operating point still falls back to
-ngspice's transient solution now and then, which then settles from the
-nodeset state (signoff notes it).
+30 nodes were not enough, and 75 were not at slow_hot (1.9).
 
 1.2 Dead state singular at -20 C
 --------------------------------
@@ -97,6 +95,34 @@ the fallback transient, which switched the supply on at full value. The
 fallback now ramps the supply over 100 ns and runs 2 us, as the power-up
 does, and it converges there (``overload``, slow_hot). The circuit has one
 operating point; only the starting point changed.
+
+1.9 The transient fallback lands away from the power-up state
+-------------------------------------------------------------
+At slow_hot, itune 103 uA (the second trim step of ``ac``), Newton failed
+from the guesses of a settled ramp with gmin and source stepping, and the
+transient fallback of 1.8 returned an operating point whose -90 degree
+frequency was 370.9 MHz, while Newton from a fuller start gives 380.8 MHz
+there. The fallback's state is no settled state of the ramp: with a 10 us
+fallback it gave the same 391.1 MHz at 144 uA where the ramp's end with
+Newton gives 401.3 MHz, and looser tolerances moved it from 361 to 371 MHz
+(scratch decks copied from ``ac``, slow_hot). When a change of code reused
+the guesses of the code-0 ramp, code 1 fell back the same way and its boost
+read 2.77 dB against 3.14 dB from its own ramp. The cause was the start, not
+the circuit: the guesses covered 75 signal, bias and code nodes, and the
+emitters, tails and inner nodes of every unit started from zero. With a guess
+on every node of the project's cells (209 nodes; inside the drawn core the
+12 tails, ctl and the common-mode amplifier, which its layout labels)
+Newton converges without gmin stepping in one analysis (2.4 s for the whole
+run against 34 s through the fallback). Without the core's tails and
+common-mode amplifier it fell back again. ``benches/nodesets.py`` writes
+those nodesets from the cells, and every operating point starts from its own
+600 ns ramp: at slow_hot the ``ac`` bench now runs with no fallback, its
+trim ends at 136.65 uA (144.02 uA before, reached over the wrong second step)
+and the largest boost error is 0.30 dB (0.32 dB). A ramp before each
+operating point is still needed: at slow_hot Newton from another code's
+guesses needs the fallback. The ramp was cut from 1.5 us to 600 ns, since
+start-up settles within 100 ns of the ramp's end (``startup``); tt and
+slow_cold give the same figures to the last printed digit.
 
 2. Transfer function
 ====================

@@ -7,9 +7,7 @@
 # small PNGs into doc/. Every plot names its source in its title.
 
 import argparse
-import csv
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -17,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import matplotlib  # noqa: E402
 
@@ -24,6 +23,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import eye  # noqa: E402
+from runs import RunError, read_printed  # noqa: E402
 from biquad import CODES, Biquad  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
@@ -67,30 +67,6 @@ def model_folder(run):
     if not folders:
         raise PlotError(f"no model run at tt under {run}")
     return folders[0]
-
-
-def read_row(run, row, where=None):
-    """Value of one row, at one corner where the run holds several, from a run's values.csv."""
-    path = run / "spec" / "values.csv"
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    with open(path, newline="") as table:
-        values = [line for line in csv.DictReader(table)
-                  if line["row"] == row and where in (None, line["where"])]
-    if len(values) != 1:
-        raise PlotError(f"{path} holds {len(values)} values of {row}, not one")
-    return float(values[0]["value"])
-
-
-def read_printed(run, bench, corner, name, log="run.log"):
-    """Last value that one bench printed under a name at one corner of a signoff run."""
-    path = run / "spec" / bench / corner / log
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
-    if not found:
-        raise PlotError(f"{path} prints no {name}")
-    return float(found[-1])
 
 
 # ----------------------------------------------------------------------------
@@ -202,7 +178,7 @@ def main(argv=None):
         phase_plot(folder, options.out / "phase_code.png")
         eye_plot(model, options.out / "eye_model.png")
         corner_plot(options.signoff, options.runs, options.out / "thd_psrr_corners.png")
-    except (PlotError, OSError, ValueError) as error:
+    except (PlotError, RunError, OSError, ValueError) as error:
         print(f"plots.py: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -14,8 +14,11 @@ KIT = "ihp-sg13g2"
 SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-CELLS = ["bias", "buffer", "cmfb", "code_in", "ota34_core", "unit_half", "unit_input",
+CELLS = ["bias", "buffer", "cmfb", "code_in", "unit_half", "unit_input",
          "unit_lsb", "unit_pair", "unit_quarter", "biquad"]
+# The drawn core as extracted (make layout), as signoff simulates it: the
+# operating-point guesses of benches/nodesets.sp name its nets that way.
+CORE = REPO / "build" / "extracted" / "ota34_core.selft.spice"
 
 
 def deck(tmp_path, input_ac):
@@ -26,6 +29,7 @@ def deck(tmp_path, input_ac):
              ".temp 27",
              ".option method=gear reltol=1e-4",
              ".param vdd=2.5 vdig=1.2",
+             f".include {CORE}",
              *(f".include {REPO / 'cells' / name}.sp" for name in CELLS),
              f".include {REPO / 'benches' / 'fixture.sp'}",
              "xdut inp inn outp outn b0 b1 b2 itune iref vdd 0 biquad",
@@ -47,6 +51,7 @@ def deck(tmp_path, input_ac):
 def simulate(tmp_path, input_ac):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert CORE.exists(), f"{CORE} is missing: make layout writes it"
     shutil.copyfile(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit",
                     tmp_path / ".spiceinit")
     path = deck(tmp_path, input_ac)

@@ -103,6 +103,8 @@ set limits = ( follower_vce_v             0.30     1.5
 let missing = -1.2345e99
 let ok = 0
 let leak_drive = 0.04
+let drive_low  = 0
+let drive_high = 0
 let index = 1
 let count = $#limits
 while index < count
@@ -218,9 +220,13 @@ let clamp_high_v = v(vop) - v(vcm)
 let clamp_low_v  = v(von) - v(vcm)
 
 * leakage at 80 mV a side, beyond the 65 mV VO peak of full-scale signals.
-* The VO group compresses there, so the pins start from the core's gain at
-* 10 MHz and are rescaled from the VO they give.
-foreach step 1 2 3
+* At low tune currents the VO group runs out of range before 80 mV, so VO
+* steepens towards the clamp: the drive is found by bisection, starting from
+* twice the pin offset that the gain at 10 MHz asks for.
+let drive_low  = 0
+let drive_high = 2*leak_drive
+foreach step 1 2 3 4 5 6 7 8
+  let leak_drive = (drive_low + drive_high)/2
   alterparam drive = $&leak_drive
   reset
   destroy all
@@ -232,7 +238,11 @@ foreach step 1 2 3
     quit
   end
   let side = (v(vop) - v(von))/2
-  let leak_drive = leak_drive*0.08/side
+  if side gt 0.08
+    let drive_high = leak_drive
+  else
+    let drive_low = leak_drive
+  end
 end
 let leak_p = i(vpinp) - base_p
 let leak_n = i(vpinn) - base_n

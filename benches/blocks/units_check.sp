@@ -34,7 +34,7 @@ rref      sup       iref      1meg
 xbias     itune     iref      vtn       vpb       vcm       vcas      vnb       vrest     vdd       0         bias
 
 *------------------------------------------------------------------------------
-* Code receiver, one segment on and one off
+* Code receiver at code 1, one segment on and one off
 *------------------------------------------------------------------------------
 vdig      digital   0         {vdig}
 rb0       digital   b0        1k
@@ -74,7 +74,7 @@ xwvp      vpb       vdd       cparasitic c=50f
 * Both collectors of every unit meet on one node, so the signal currents
 * cancel there and each meter reads the short-circuit current. The node
 * carries 3.75 Iu in load units of Iu/10, 30 fixed and 8 under its own
-* common-mode amplifier, as V1 is split.
+* common-mode amplifier, the same split as the loads of V1.
 xloadfix  coll      vpb       vdd       vdd       sg13_hv_pmos w=120u l=0.5u ng=30
 xloadctl  coll      ctl       vdd       vdd       sg13_hv_pmos w=32u  l=0.5u ng=8
 xcm       coll      coll      vcm       ctl       vcas      vtn       vdd       0         cmfb

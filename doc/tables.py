@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tables.py  the datasheet's electrical characteristics from a signoff run
+# ----------------------------------------------------------------------------
+# Reads the figures that each bench printed at each corner of one
+# 'signoff run signoff/boost_biquad.toml' and writes doc/characteristics.rst,
+# which doc/datasheet.rst includes: least, tt and greatest value over the five
+# corners and the worst corner of each, the rows judged at tt alone, and the
+# mismatch run. The run is named by --source, and the file says so.
+#
+#   python3 doc/tables.py --source "the clean-clone CI run of commit abc1234"
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+from runs import RunError, read_printed, samples  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+
+
+@dataclass(frozen=True)
+class Row:
+    label: str
+    bench: str
+    figure: str
+    worst: str          # "max": the greatest value is the worst; "min": the least
+    limit: str
+    digits: int
+    log: str = "run.log"
+
+
+EVERY_CORNER = [
+    Row("pole frequency error after trim (%)", "ac", "f0_err_pct", "max", "5 % at most", 3),
+    Row("top-code boost (dB)", "ac", "boost_top_db", "min", "12 dB at least", 2),
+    Row("smallest boost step (dB)", "ac", "boost_min_step_db", "min", "0.01 dB at least", 2),
+    Row("boost steps against the transfer function (dB)", "ac", "boost_err_max_db", "max",
+        "1.5 dB at most (1 dB at tt)", 2),
+    Row("phase spread at 400 MHz, code 7 against 0 (deg)", "ac", "phase_spread_deg", "max",
+        "10 deg at most", 1),
+    Row("THD, 200 mVppd at 50 MHz, code 7 (dBc)", "thd", "thd_dbc", "max", "-36 dBc at most", 1,
+        "post.log"),
+    Row("least CMFB phase margin (deg)", "cmfb", "pm_min_deg", "min", "50 deg at least", 1),
+    Row("VO common-mode move on a code step 0 to 7 and back (mV)", "code_step",
+        "vo_cm_step_mv", "max", "100 mV at most", 1),
+    Row("400 MHz gain after a 1 Vppd burst, against ac (dB)", "overload", "gain_err_db", "max",
+        "1 dB at most", 2),
+    Row("common-mode settling after power-up (ns)", "startup", "settle_ns", "max",
+        "2000 ns at most", 0),
+    Row("smallest tail VDS at the trim, code 7 (V)", "ac", "tail_vds_min_v", "min",
+        "0.2 V at least", 2),
+    Row("largest npn13G2 VCE, stress scenarios (V)", "vce", "vce_max_v", "max", "1.5 V at most", 2,
+        "command.log"),
+    Row("output noise, 10 MHz to 1 GHz, estimate from .noise (uV rms)", "noise", "vn_uvrms", "max",
+        "1500 uV rms at most (stretch)", 0),
+    Row("eye opening on the model (%)", "model", "eye_open_pct", "min", "60 % at least (stretch)", 1,
+        "command.log"),
+    Row("trimmed itune (uA)", "ac", "itune_ua", "max", "20 to 200 uA", 1),
+]
+
+AT_TT = [
+    Row("supply power at code 7 (mW)", "power", "power_mw", "max", "25 mW at most", 2),
+    Row("boost steps against the transfer function (dB)", "ac", "boost_err_max_db", "max",
+        "1 dB at most", 2),
+    Row("model against transistors, boost over eight codes (dB)", "model", "boost_err_max_db",
+        "max", "1 dB at most", 3, "command.log"),
+]
+
+MISMATCH = Row("supply rejection at 100 MHz, worst code (dB)", "psrr", "psrr_db", "min",
+               "35 dB at least, every sample", 1)
+
+
+def value_at(run, row, where):
+    """The printed figure; a command bench prints it as bench.figure."""
+    name = f"{row.bench}.{row.figure}" if row.log == "command.log" else row.figure
+    return read_printed(run, row.bench, where, name, row.log)
+
+
+def spread(values, worst):
+    """Least and greatest value, and the place of the worst, of {place: value}."""
+    if not values:
+        raise RunError("no value to compare")
+    if worst not in ("max", "min"):
+        raise RunError(f"worst must be max or min, not {worst}")
+    least = min(values.values())
+    greatest = max(values.values())
+    place = (max if worst == "max" else min)(values, key=values.get)
+    return least, greatest, place
+
+
+def fmt(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def list_table(header, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + lines:
+        text.append(f"   * - {cells[0]}")
+        text += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(text) + "\n"
+
+
+def characteristics(run, source):
+    corner_lines = []
+    for row in EVERY_CORNER:
+        values = {corner: value_at(run, row, corner) for corner in CORNERS}
+        least, greatest, place = spread(values, row.worst)
+        corner_lines.append([row.label, fmt(least, row.digits), fmt(values["tt"], row.digits),
+                             fmt(greatest, row.digits), place, row.limit, f"``{row.bench}``"])
+    tt_lines = [[row.label, fmt(value_at(run, row, "tt"), row.digits), row.limit, f"``{row.bench}``"]
+                for row in AT_TT]
+    places = samples(run, MISMATCH.bench)
+    values = {place: value_at(run, MISMATCH, place) for place in places}
+    least, greatest, place = spread(values, MISMATCH.worst)
+    return "\n".join([
+        f".. generated by doc/tables.py from {source}; do not edit",
+        "",
+        f"Every figure below comes from {source}: ``signoff run",
+        "signoff/boost_biquad.toml``, on the schematic with the drawn core",
+        "``ota34_core`` extracted. The columns give the least and the greatest value",
+        "over the five corners, the tt value and the corner of the worst.",
+        "",
+        list_table(["Figure", "Least", "tt", "Greatest", "Worst corner", "Limit", "Bench"],
+                   corner_lines),
+        "At tt alone, as the specification bounds them:",
+        "",
+        list_table(["Figure", "tt", "Limit", "Bench"], tt_lines),
+        f"Over the {len(values)} fixed-seed mismatch samples at tt, the {MISMATCH.label[0].lower()}"
+        f"{MISMATCH.label[1:]} is {fmt(least, MISMATCH.digits)} to {fmt(greatest, MISMATCH.digits)},"
+        f" worst {place.replace('_', ' ')} (limit {MISMATCH.limit}, ``{MISMATCH.bench}``).",
+        "",
+    ])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The datasheet's electrical characteristics.")
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build" / "signoff" / "boost_biquad")
+    parser.add_argument("--source", required=True, help="the run, as the datasheet names it")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "characteristics.rst")
+    options = parser.parse_args(argv)
+    try:
+        text = characteristics(options.signoff, options.source)
+    except RunError as error:
+        print(f"tables.py: error: {error}", file=sys.stderr)
+        return 1
+    options.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# test_runs_tables.py  the run readers and the datasheet's characteristics
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "doc"))
+import runs  # noqa: E402
+import tables  # noqa: E402
+
+
+def write_log(run, bench, where, text, log="run.log"):
+    folder = run / "spec" / bench / where
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / log).write_text(text)
+
+
+def test_read_printed_takes_the_last_value(tmp_path):
+    write_log(tmp_path, "psrr", "tt", "psrr_db = 70.5\nother = 1\npsrr_db = 61.25\n")
+    assert runs.read_printed(tmp_path, "psrr", "tt", "psrr_db") == 61.25
+
+
+def test_missing_and_garbled_figures_fail(tmp_path):
+    write_log(tmp_path, "psrr", "tt", "psrr_db = 70.5\nthd_dbc = nan?\n")
+    with pytest.raises(runs.RunError):
+        runs.read_printed(tmp_path, "psrr", "tt", "power_mw")
+    with pytest.raises(runs.RunError):
+        runs.read_printed(tmp_path, "psrr", "fast_cold", "psrr_db")
+    with pytest.raises(runs.RunError):
+        runs.read_printed(tmp_path, "psrr", "tt", "thd_dbc")
+    with pytest.raises(runs.RunError):
+        runs.samples(tmp_path, "psrr")
+
+
+def test_samples_in_numeric_order(tmp_path):
+    for sample in (10, 2, 1):
+        write_log(tmp_path, "psrr", f"tt_sample_{sample}", "psrr_db = 60\n")
+    assert runs.samples(tmp_path, "psrr") == ["tt_sample_1", "tt_sample_2", "tt_sample_10"]
+
+
+def test_spread_picks_the_worst_in_both_orders():
+    assert tables.spread({"tt": 1.0, "slow_hot": 3.0}, "max") == (1.0, 3.0, "slow_hot")
+    assert tables.spread({"slow_hot": 3.0, "tt": 1.0}, "max") == (1.0, 3.0, "slow_hot")
+    assert tables.spread({"tt": 1.0, "slow_hot": 3.0}, "min") == (1.0, 3.0, "tt")
+    assert tables.spread({"slow_hot": 3.0, "tt": 1.0}, "min") == (1.0, 3.0, "tt")
+    assert tables.spread({"tt": -49.0, "fast_cold": -65.9}, "max")[2] == "tt"
+    with pytest.raises(runs.RunError):
+        tables.spread({}, "max")
+    with pytest.raises(runs.RunError):
+        tables.spread({"tt": 1.0}, "worst")
+
+
+def test_command_figures_carry_the_bench_name(tmp_path):
+    write_log(tmp_path, "vce", "tt", "vce.vce_max_v = 1.2\n", "command.log")
+    row = next(row for row in tables.EVERY_CORNER if row.bench == "vce")
+    assert tables.value_at(tmp_path, row, "tt") == 1.2
+
+
+def test_characteristics_fail_on_a_missing_corner(tmp_path):
+    for corner in tables.CORNERS[:-1]:
+        write_log(tmp_path, "ac", corner, "f0_err_pct = 0.1\n")
+    with pytest.raises(runs.RunError):
+        tables.characteristics(tmp_path, "a test run")
