@@ -19,8 +19,8 @@ iiref  sup iref dc {50u*(1-powerup)} pwl(0 {50u*(1-powerup)} {t_iref} {50u*(1-po
 riref  sup iref 1meg
 
 * sources, whose dc ramps with the supply during a power-up
-vrip  sip sipr dc {-1.45*powerup} pwl(0 {-1.45*powerup} {t_ramp} 0)
-vrin  sin sinr dc {-1.45*powerup} pwl(0 {-1.45*powerup} {t_ramp} 0)
+vrip  sipr sip dc {-1.45*powerup} pwl(0 {-1.45*powerup} {t_ramp} 0)
+vrin  sinr sin dc {-1.45*powerup} pwl(0 {-1.45*powerup} {t_ramp} 0)
 rsp   sipr inp 50
 rsn   sinr inn 50
 rb0   sb0 b0 1k

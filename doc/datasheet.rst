@@ -23,58 +23,11 @@ dB over the corners), so 200 mVppd at the input gives about 18 mVppd at the
 output at low frequency.
 
 The eight codes are given in the next table. The target is the
-specification's, the transistor figures are from ``ac`` at tt in the
-sign-off run (the clean-clone CI run of commit 7e21880) and the model's from ``model`` in the same run. Both
-are taken at the trimmed f0, as gain there over the gain at 1 MHz.
+specification's, the transistor figures are from ``ac`` at tt and the
+model's from ``model`` at tt, both in the sign-off run named in the table.
+Both are taken at the trimmed f0, as gain there over the gain at 1 MHz.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - K/A target
-     - Boost target (dB)
-     - Boost, schematic with extracted core (dB)
-     - Boost, model (dB)
-   * - 0
-     - 0.000
-     - 0.00
-     - -0.05
-     - -0.04
-   * - 1
-     - 0.471
-     - 3.35
-     - 3.37
-     - 3.39
-   * - 2
-     - 0.943
-     - 5.77
-     - 5.82
-     - 5.84
-   * - 3
-     - 1.414
-     - 7.66
-     - 7.73
-     - 7.76
-   * - 4
-     - 1.886
-     - 9.21
-     - 9.30
-     - 9.32
-   * - 5
-     - 2.357
-     - 10.52
-     - 10.62
-     - 10.65
-   * - 6
-     - 2.829
-     - 11.66
-     - 11.78
-     - 11.80
-   * - 7
-     - 3.300
-     - 12.67
-     - 12.79
-     - 12.82
+.. include:: codes.rst
 
 ``doc/boost_codes.png`` shows the response of every code beside the model
 and the ideal H(s), and ``doc/phase_code.png`` the phase at 400 MHz against
@@ -208,144 +161,21 @@ about VCM +- 0.2 V.
 4. Electrical characteristics
 =============================
 
-The next table gives each figure over the five corners of the specification
-(tt; slow_cold and slow_hot at ss, 2.25 V, wcs passives, -20 and 85 C;
-fast_cold and fast_hot at ff, 2.75 V, bcs passives). All come from one
-``signoff run signoff/boost_biquad.toml`` (the clean-clone CI run of commit 7e21880) on the schematic with the
-drawn core ``ota34_core`` extracted. The columns give the least and the
-greatest value over the corners, the tt value and the worst corner.
+The corners are those of the specification: tt; slow_cold and slow_hot at
+ss, 2.25 V, wcs passives, -20 and 85 C; fast_cold and fast_hot at ff, 2.75 V,
+bcs passives. Every open figure is listed in ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Least
-     - tt
-     - Greatest
-     - Worst corner
-     - Limit
-     - Bench
-   * - pole frequency error after trim (%)
-     - 0.027
-     - 0.027
-     - 0.422
-     - slow_cold
-     - 5 % at most
-     - ``ac``
-   * - top-code boost (dB)
-     - 12.35
-     - 12.79
-     - 13.10
-     - slow_hot
-     - 12 dB at least
-     - ``ac``
-   * - smallest boost step (dB)
-     - 1.00
-     - 1.02
-     - 1.02
-     - slow_hot
-     - 0.01 dB at least
-     - ``ac``
-   * - boost steps against the transfer function (dB)
-     - 0.12
-     - 0.12
-     - 0.43
-     - fast_cold
-     - 1 dB at tt, 1.5 dB
-     - ``ac``
-   * - phase spread at 400 MHz, code 7 against 0 (deg)
-     - 5.4
-     - 5.9
-     - 6.4
-     - slow_cold
-     - 10 deg at most
-     - ``ac``
-   * - THD, 200 mVppd at 50 MHz, code 7 (dBc)
-     - -87.7
-     - -65.9
-     - -49.0
-     - fast_cold
-     - -36 dBc at most
-     - ``thd``
-   * - least CMFB phase margin (deg)
-     - 62.2
-     - 72.4
-     - 87.4
-     - fast_cold
-     - 50 deg at least
-     - ``cmfb``
-   * - output noise, 10 MHz to 1 GHz, estimate from .noise (uV rms)
-     - 332
-     - 361
-     - 404
-     - fast_hot
-     - 1500 uV rms (stretch)
-     - ``noise``
-   * - VO common-mode move on a code step 0 to 7 and back
-     - not finished when this table was written
-     - 
-     - 
-     - 
-     - 100 mV at most
-     - ``code_step``
-   * - 400 MHz gain after a 1 Vppd burst, against ac
-     - not finished when this table was written
-     - 
-     - 
-     - 
-     - 1 dB at most
-     - ``overload``
-   * - common-mode settling after power-up (ns)
-     - 77
-     - 96
-     - 98
-     - slow_hot
-     - 2000 ns at most
-     - ``startup``
-   * - smallest tail VDS at the trim, code 7 (V)
-     - 0.23
-     - 0.49
-     - 0.60
-     - slow_hot
-     - 0.2 V at least
-     - ``ac``
-   * - largest npn13G2 VCE, stress scenarios (V)
-     - 1.27
-     - 1.51
-     - 1.84
-     - slow_hot
-     - 1.5 V at most
-     - ``vce``
-   * - eye opening on the model (stretch) (%)
-     - 94.5
-     - 94.5
-     - 94.5
-     - tt only (the other corners had not finished)
-     - 60 % at least (stretch)
-     - ``model``
-   * - trimmed itune (uA)
-     - 27
-     - 51
-     - 144
-     - slow_hot
-     - 20 to 200 uA
-     - ``ac``
-
-The supply rejection is also taken over 20 fixed-seed mismatch samples at tt:
-61.9 to 89.6 dB, worst tt sample 11 (limit 35 dB, ``psrr``, same
-run). Every open figure is listed in
-``signoff/pending``.
+.. include:: characteristics.rst
 
 5. Power and noise
 ==================
 
-The supply power at code 7 and tt is 9.69 mW (limit 25 mW, ``power``, same
-run). The differential output noise from 10 MHz to 1 GHz at code 7 is an
-estimate from .noise, since ngspice has no other noise analysis: 332 to
-404 uV rms over the corners, 361 uV rms at tt (stretch limit
-1500 uV rms, ``noise``, same run). The model, which sums the .noise current
-densities of each block through its own transfer functions, gives
-361 uV rms at tt (``model``, same run).
+The supply power at code 7 and tt is given in section 4 (``power``, a
+transient's average supply current). The differential output noise from
+10 MHz to 1 GHz at code 7 is an estimate from .noise, since ngspice has no
+other noise analysis (``noise``, section 4). The model, which sums the .noise
+current densities of each block through its own transfer functions, gives
+the figure in section 6 (``model``, same run).
 
 6. Model
 ========
@@ -357,25 +187,9 @@ conductances and the node capacitances, then the buffer's gain and pole.
 The ``model`` bench trims the transistor biquad itself, runs the blocks at
 that itune with the loops opened where a group is measured, and compares
 the model's boost with the transistors' at every code. The next table gives
-the model's figures at tt (the clean-clone CI run of commit 7e21880).
+the model's figures at tt.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - largest boost difference, model against transistors, eight codes
-     - 0.029 dB (limit 1 dB at tt)
-   * - f0 of the model
-     - 400.7 MHz
-   * - Q, as the code-0 gain at f0 over the DC gain
-     - 0.996
-   * - K/A at code 7, model and transistors
-     - 3.40 and 3.39
-   * - VO pole
-     - 1424 MHz
-   * - eye opening, PRBS7 at 1.25 Gb/s after two poles at 425 MHz
-     - 94.5 % at code 3 (stretch limit 60 %), 94.5 to 94.5 % over the corners
+.. include:: model_figures.rst
 
 ``doc/eye_model.png`` shows the eye (``make plots``, model at tt).
 

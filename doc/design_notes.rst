@@ -303,6 +303,22 @@ weaker than the real neighbours; figures per run are in
 6. Testbenches
 ==============
 
+6.0 Inputs at 2.9 V while the supply ramps
+------------------------------------------
+The level sources of ``benches/fixture.sp`` that cancel the 1.45 V input
+level during a power-up were connected the wrong way round, so at the start
+of every ramp the inputs sat at 2.9 V behind 50 Ohm with vdd at zero, and the
+input devices' base-collector junctions fed the dead circuit (VO at 0.93 V in
+the dead state; the log of every ramp listed sipr at 2.9 V). With guesses on
+every node (1.9), the dead state of mismatch sample 4 then found no operating
+point at all, and the run was void (``psrr``, tt sample 4). Reversed, the
+inputs ramp from zero with the supply, the dead state is all zeros, and it
+converges (the same sample's dead state, scratch deck). The start-up figures
+and every operating point before this fix came from the wrong ramp; the
+operating points themselves are the same, since Newton ends where the
+circuit has its one state.
+
+
 6.1 Common-mode loops opened together
 -------------------------------------
 With all three loops opened at once the V1 loop gain rose from -0.3 dB at

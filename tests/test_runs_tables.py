@@ -64,3 +64,13 @@ def test_characteristics_fail_on_a_missing_corner(tmp_path):
         write_log(tmp_path, "ac", corner, "f0_err_pct = 0.1\n")
     with pytest.raises(runs.RunError):
         tables.characteristics(tmp_path, "a test run")
+
+
+def test_codes_table_known_targets(tmp_path):
+    write_log(tmp_path, "ac", "tt", "".join(f"boost_c{code}_db = {code * 1.5}\n" for code in range(8)))
+    write_log(tmp_path, "model", "tt",
+              "".join(f"model.boost_code{code}_db = {code * 1.6}\n" for code in range(8)), "command.log")
+    text = tables.codes(tmp_path, "a test run")
+    assert "     - 3.300\n     - 12.67\n     - 10.50\n     - 11.20" in text
+    assert "     - 0.471\n     - 3.35\n" in text
+    assert "from a test run" in text
