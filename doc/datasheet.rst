@@ -18,9 +18,9 @@ numerator:
 On the jw axis the numerator is real and positive, so the boost changes the
 gain at f0 and leaves its phase at -90 degrees. The boost at f0 over the DC
 gain is 20 log10(1 + K/A), and the 3-bit code sets K/A = 3.3 code / 7. The
-DC gain A is about 0.09 (-21.3 dB at tt, -20.1 to -22.8
-dB over the corners), so 200 mVppd at the input gives about 18 mVppd at the
-output at low frequency.
+DC gain A is about 0.09 (-21.3 dB at tt, ``ac`` in the sign-off run of
+section 4), so 200 mVppd at the input gives about 18 mVppd at the output at
+low frequency.
 
 The eight codes are given in the next table. The target is the
 specification's, the transistor figures are from ``ac`` at tt and the
@@ -31,7 +31,8 @@ Both are taken at the trimmed f0, as gain there over the gain at 1 MHz.
 
 ``doc/boost_codes.png`` shows the response of every code beside the model
 and the ideal H(s), and ``doc/phase_code.png`` the phase at 400 MHz against
-code (``make plots``, tt, schematic with extracted core).
+code (``doc/plots.py`` on the model folder of the clean-clone CI run of
+commit c924622, tt, schematic with extracted core).
 
 2. Pins
 =======
@@ -59,8 +60,8 @@ the code pins drive the transistor code receiver directly.
      - boost code, 1.2 V CMOS, tolerant to vdd
    * - itune
      - current input
-     - 20 to 200 uA into the pin, sets every gm; the trim gives
-       27 uA (fast_cold) to 144 uA (slow_hot), 51 uA at tt
+     - 20 to 200 uA into the pin, sets every gm; the trimmed value at
+       each corner is in section 4
    * - iref
      - current input
      - 50 uA into the pin, sets the fixed currents
@@ -167,6 +168,11 @@ bcs passives. Every open figure is listed in ``signoff/pending``.
 
 .. include:: characteristics.rst
 
+``doc/thd_psrr_corners.png`` shows the THD at each corner from the same run,
+beside the supply rejection of the nominal circuit (no mismatch) at each
+corner from ``make plots`` on the benches of commit c924622 (91.98 dB at
+fast_cold to 96.24 dB at slow_hot).
+
 5. Power and noise
 ==================
 
@@ -191,17 +197,19 @@ the model's figures at tt.
 
 .. include:: model_figures.rst
 
-``doc/eye_model.png`` shows the eye (``make plots``, model at tt).
+``doc/eye_model.png`` shows the eye (``doc/plots.py``, model at tt, same run).
 
 The planted fault ``tests/faults/ota4_degeneration_doubled.patch`` halves the
 width of the degeneration resistors of OTA4's four units, in schematic and
 layout, so their resistance doubles. With it the transistors' boost error at
-tt rose to 1.61 dB (code 0 at -0.64 dB, code 7 at 14.28 dB; ``ac``, tt, core
-extracted from the patched layout), and the row boost_steps_typical fails.
-The model bench was run on the schematic with the same resistance doubled by
-length instead: the model's Q fell from 0.95 to 0.87 and its K/A at code 7
-rose from 3.30 to 4.36, while the model still followed the transistors
-within 0.05 dB (``model``, tt, schematic).
+tt rose to 1.60 dB (code 0 at -0.64 dB, code 7 at 14.27 dB; the fault's
+``ac`` run at tt in the clean-clone CI run of commit c924622, core extracted
+from the patched layout), and the row boost_steps_typical fails. The model
+bench was run on the schematic with the same resistance doubled by length
+instead, in an earlier session (before the operating-point change of design
+note 1.9): the model's Q fell from 0.95 to 0.87 and its K/A at code 7 rose
+from 3.30 to 4.36, while the model still followed the transistors within
+0.05 dB (``model``, tt, schematic).
 
 7. Layout of the core
 =====================
@@ -213,8 +221,7 @@ either side of a bus channel, each row ordered V2, VO, V2, V2, VO, V2, so both
 groups share one centroid. C2 is four units in v2p, v2n, v2n, v2p order. The
 extracted wiring adds 92 fF to each VO side and 45 fF to each V2 side. The
 next table gives the results of ``signoff run signoff/ota34_core.toml``
-(the clean-clone CI run of commit e884118; the layout has since gained only
-net labels on the tails), extracted.
+(the clean-clone CI run of commit c924622), extracted.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +233,7 @@ net labels on the tails), extracted.
    * - LVS
      - 80 devices and 12 ports match
    * - VO common-mode phase margin, core loaded by the biquad
-     - 61.7 deg (fast_cold) to 97.6 deg, limit 50 deg
+     - 62.2 deg (fast_cold) to 101.0 deg, limit 50 deg
 
 The layout is shown in ``doc/ota34_core_layout.png``.
 

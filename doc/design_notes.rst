@@ -270,14 +270,25 @@ unchanged.
 =============
 
 ``make blocks`` runs every block bench at the five corners and itune 20, 35,
-50, 100, 150 and 200 uA (180 runs, 6.5 min), and ``make crossings`` at four
+50, 100, 150 and 200 uA (180 runs), and ``make crossings`` at four
 crossings of the ranges (ss at -20 C with typical passives, ff at 85 C and
-2.25 V, ss with bcs passives, ff with wcs passives at 85 C and 2.75 V). Every
-operating point converged from zero without hints. 100 of 180 and 80 of 144
-runs pass their own bounds. The buffer passes everywhere, and from 20 to
-50 uA every block passes at every corner but for items 2 and 7 below. Every
-npn13G2 stays below 1.04 V of VCE in DC and 1.45 V during a supply ramp. The
-failures, all open:
+2.25 V, ss with bcs passives, ff with wcs passives at 85 C and 2.75 V).
+The first record below was 100 of 180 and 80 of 144 runs passing their own
+bounds, with the benches holding the signal nodes at vcm by controlled
+sources. The benches now load each block with its real neighbours, and
+``make blocks`` with the committed cells (commit 3830990, 83 min with a
+sign-off run sharing the machine) passes 93 of 180 runs: bias 0 of 30,
+buffer 24, cmfb 15, code_in 23, ota34_core 15 and the units 16. From 20 to
+50 uA every block passes at every corner except bias, whose misses there are
+items 2 and 7 below. Seven runs gave no value because no solver setting of the runner
+(sparse or KLU, with and without the power-up hints and gmin steps) found
+their operating point (bias at slow_cold and fast_cold at 50 uA and at tt and slow_hot at
+100 uA; cmfb at slow_cold at 50 uA and at fast_cold and fast_hot at
+100 uA); the runner's power-up hints cover fewer nodes than the biquad's
+(1.9), which was not tried on them yet. ``make crossings`` has not been
+run again with the committed cells. The failures found in the first record
+are below; all are still open, and the second record misses the same
+figures where its runs give values:
 
 1. Above about 100 uA the degeneration takes the tail headroom: at 200 uA the
    input unit's tail keeps 0.11 to 0.19 V, V1 and VO sit 130 to 190 mV above
@@ -295,10 +306,9 @@ failures, all open:
 7. With no current at 2.75 V, vrest sits at 1.59 V.
 8. At ff with wcs passives the 0.6 V drops of vcm and vcas grow to 0.71 V.
 
-The benches hold the signal nodes of a block alone at vcm with a controlled
-source, and tie the DAC gates to the rails in the core bench, which is
-weaker than the real neighbours; figures per run are in
-``build/blocks/corners.csv`` and ``crossings.csv``.
+Figures per run are in ``build/blocks/corners.csv`` and
+``build/blocks/crossings.csv``, which ``make blocks`` and ``make crossings``
+write.
 
 6. Testbenches
 ==============

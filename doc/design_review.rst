@@ -170,7 +170,7 @@ model cards. The findings with a failing case are listed in the next table.
        ground-referenced level 0.6 V above vcm. The node hold is gone; 200
        kOhm rest resistors tie V1, V2 and VO to a vdd divider, so no node
        floats and no junction is driven. The power-up scenarios still reach
-       1.84 V at slow_hot and 1.69 V at fast_cold with the core extracted
+       1.81 V at slow_hot and 1.69 V at fast_cold with the core extracted
        (open, design note 4.1).
      - ``vce`` scenarios ``ramp``, ``late_bias``, ``itune_first`` and
        ``iref_first`` at every corner
@@ -192,4 +192,27 @@ model cards. The findings with a failing case are listed in the next table.
        operating points running every fallback.
      - minor
      - Operating points no longer fail; a failed trim step ends the run.
+     - the time of ``.ci/run`` recorded in the README
+   * - P1
+     - ngspice's transient fallback returned an operating point away from
+       the power-up state (a second trim step 2.6 % low at slow_hot, a
+       code-1 boost 0.36 dB low when codes shared guesses), because the
+       guesses covered 75 nodes and the emitters and tails started at zero.
+     - serious
+     - A guess on every node of the cells (``benches/nodesets.py``, 209
+       nodes) from a 600 ns ramp before each operating point (design note
+       1.9).
+     - every bench at every corner: the clean-clone CI run of c924622 has no
+       run that took the fallback; ``tests/test_nodesets.py``
+   * - P2
+     - The fixture's level sources were reversed, so every power-up started
+       with the inputs at 2.9 V and a dead supply, and one mismatch sample
+       found no dead state.
+     - serious
+     - Sources reversed (design note 6.0).
+     - ``psrr`` over its 20 samples and ``startup`` at every corner
+   * - P3
+     - ``.ci/run`` takes 46.5 minutes against the 30 that CI aims at.
+     - minor
+     - Open in ``signoff/pending`` (ci_time).
      - the time of ``.ci/run`` recorded in the README

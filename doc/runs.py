@@ -17,7 +17,8 @@ def read_printed(run, bench, where, name, log="run.log"):
     path = run / "spec" / bench / where / log
     if not path.is_file():
         raise RunError(f"{path} is missing")
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
+    # ngspice prints a vector of another plot with the plot's name: tran4.gain_err_db
+    found = re.findall(rf"^(?:\w+\.)?{re.escape(name)}\s*=\s*(\S+)", path.read_text(), re.MULTILINE)
     if not found:
         raise RunError(f"{path} prints no {name}")
     try:

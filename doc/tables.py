@@ -73,14 +73,12 @@ AT_TT = [
         "max", "1 dB at most", 3, "command.log"),
 ]
 
-MISMATCH = Row("supply rejection at 100 MHz, worst code (dB)", "psrr", "psrr_db", "min",
+MISMATCH = Row("supply rejection at 100 MHz, worst code", "psrr", "psrr_db", "min",
                "35 dB at least, every sample", 1)
 
 
 def value_at(run, row, where):
-    """The printed figure; a command bench prints it as bench.figure."""
-    name = f"{row.bench}.{row.figure}" if row.log == "command.log" else row.figure
-    return read_printed(run, row.bench, where, name, row.log)
+    return read_printed(run, row.bench, where, row.figure, row.log)
 
 
 def spread(values, worst):
@@ -132,15 +130,15 @@ def characteristics(run, source):
         "At tt alone, as the specification bounds them:",
         "",
         list_table(["Figure", "tt", "Limit", "Bench"], tt_lines),
-        f"Over the {len(values)} fixed-seed mismatch samples at tt, the {MISMATCH.label[0].lower()}"
-        f"{MISMATCH.label[1:]} is {fmt(least, MISMATCH.digits)} to {fmt(greatest, MISMATCH.digits)},"
+        f"Over the {len(values)} fixed-seed mismatch samples at tt, the {MISMATCH.label} is"
+        f" {fmt(least, MISMATCH.digits)} to {fmt(greatest, MISMATCH.digits)} dB,"
         f" worst {place.replace('_', ' ')} (limit {MISMATCH.limit}, ``{MISMATCH.bench}``).",
         "",
     ])
 
 
 def model_value(run, name):
-    return read_printed(run, "model", "tt", f"model.{name}", "command.log")
+    return read_printed(run, "model", "tt", name, "command.log")
 
 
 def codes(run, source):
@@ -161,7 +159,7 @@ def codes(run, source):
 
 def model_figures(run, source):
     """The model's own figures at tt."""
-    eye = {corner: read_printed(run, "model", corner, "model.eye_open_pct", "command.log")
+    eye = {corner: read_printed(run, "model", corner, "eye_open_pct", "command.log")
            for corner in CORNERS}
     lines = [
         ["largest boost difference, model against transistors, eight codes",

@@ -53,8 +53,10 @@ def test_spread_picks_the_worst_in_both_orders():
         tables.spread({"tt": 1.0}, "worst")
 
 
-def test_command_figures_carry_the_bench_name(tmp_path):
-    write_log(tmp_path, "vce", "tt", "vce.vce_max_v = 1.2\n", "command.log")
+def test_figures_of_a_command_and_of_another_plot(tmp_path):
+    write_log(tmp_path, "overload", "tt", "gain_err = 3\ntran4.gain_err_db = 0.095\n")
+    assert runs.read_printed(tmp_path, "overload", "tt", "gain_err_db") == 0.095
+    write_log(tmp_path, "vce", "tt", "vce_max_v = 1.2\n", "command.log")
     row = next(row for row in tables.EVERY_CORNER if row.bench == "vce")
     assert tables.value_at(tmp_path, row, "tt") == 1.2
 
@@ -69,7 +71,7 @@ def test_characteristics_fail_on_a_missing_corner(tmp_path):
 def test_codes_table_known_targets(tmp_path):
     write_log(tmp_path, "ac", "tt", "".join(f"boost_c{code}_db = {code * 1.5}\n" for code in range(8)))
     write_log(tmp_path, "model", "tt",
-              "".join(f"model.boost_code{code}_db = {code * 1.6}\n" for code in range(8)), "command.log")
+              "".join(f"boost_code{code}_db = {code * 1.6}\n" for code in range(8)), "command.log")
     text = tables.codes(tmp_path, "a test run")
     assert "     - 3.300\n     - 12.67\n     - 10.50\n     - 11.20" in text
     assert "     - 0.471\n     - 3.35\n" in text

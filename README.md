@@ -26,33 +26,37 @@ the datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on commit
-7e21880 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
+c924622 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
 drawn core `ota34_core` extracted, each the worst of the five corners with the
 corner that gives it. The supply rejection is the worst of 20 fixed-seed
-mismatch samples at tt. The datasheet gives every corner, and marks the few
-runs that had not finished when it was written.
+mismatch samples at tt. Section 4 of the datasheet gives least, tt and
+greatest of every figure (`doc/characteristics.rst`, written from that run
+by `doc/tables.py`).
 
 | figure | worst | corner | limit |
 |---|---|---|---|
 | pole frequency error after trim | 0.42 % | slow_cold | at most 5 % |
-| top-code boost | 12.35 dB | slow_hot | at least 12 dB |
+| top-code boost | 12.37 dB | slow_hot | at least 12 dB |
 | smallest boost step | 1.00 dB | slow_hot | at least 0.01 dB |
-| largest boost error, eight codes | 0.43 dB | fast_cold | 1 dB at tt, 1.5 dB |
+| largest boost error, eight codes | 0.43 dB (0.12 dB at tt) | fast_cold | 1 dB at tt, 1.5 dB |
 | phase spread at 400 MHz, code 7 against 0 | 6.4 deg | slow_cold | at most 10 deg |
 | THD, 200 mVppd at 50 MHz, code 7 | -49.0 dBc | fast_cold | at most -36 dBc |
 | supply rejection at 100 MHz, worst code | 61.9 dB | tt, sample 11 | at least 35 dB |
 | supply power, code 7 | 9.69 mW | tt | at most 25 mW |
 | least CMFB phase margin | 62.2 deg | fast_cold | at least 50 deg |
-| model against transistors, boost over eight codes | 0.029 dB | tt | at most 1 dB |
+| common-mode settling after power-up | 101 ns | tt | at most 2000 ns |
+| model against transistors, boost over eight codes | 0.027 dB | tt | at most 1 dB |
+| output noise, 10 MHz to 1 GHz (stretch, estimate from .noise) | 404 uV rms | fast_hot | at most 1500 uV rms |
 | eye opening on the model (stretch) | 94.5 % | tt | at least 60 % |
-| largest VCE, stress scenarios | 1.84 V (missed) | slow_hot | at most 1.5 V |
+| largest VCE, stress scenarios | 1.81 V (missed) | slow_hot | at most 1.5 V |
 
 The drawn core `ota34_core` passes `signoff run signoff/ota34_core.toml` on
-its extraction: no DRC violation, LVS match, 9163 um2. What is not met is
-listed, with its reason, in `signoff/pending`, which CI prints. `.ci/run` on a
-clean clone of 7e21880 took more than 46 minutes on 8 cores while other
-simulations shared the machine; the previous clean-clone run, on an idle
-machine, took 1831 s.
+its extraction in the same run: no DRC violation, LVS match, 9163 um2. What
+is not met is listed, with its reason, in `signoff/pending`, which CI prints.
+`.ci/run` on a clean clone of c924622 took 2791 s (46.5 minutes) on 8 cores
+with nothing else running; the boost biquad's 20 mismatch samples and its
+transient benches take most of it. That is above the 30 minutes that CI aims
+at (see `signoff/pending`).
 
 ## Tools
 
