@@ -68,6 +68,11 @@ the code pins drive the transistor code receiver directly.
 
 3. Architecture
 ===============
+
+The figures in this section are design values and results of block benches
+and single ``signoff sim`` runs on the schematic from earlier sessions
+(design notes 1.3, 2.2, 2.5 and 3.1); they were not run again with commit
+c924622, whose sign-off figures are those of section 4.
 3.1 Units
 ---------
 
@@ -219,7 +224,8 @@ OTA34, the VO common-mode amplifier and C2 are drawn as one cell,
 107.4 um by 85.3 um (9163 um2). The twelve unit pairs sit in two rows on
 either side of a bus channel, each row ordered V2, VO, V2, V2, VO, V2, so both
 groups share one centroid. C2 is four units in v2p, v2n, v2n, v2p order. The
-extracted wiring adds 92 fF to each VO side and 45 fF to each V2 side. The
+extracted wiring adds 92 fF to each VO side and 45 fF to each V2 side (an
+extraction of an earlier session, before the tails were labelled). The
 next table gives the results of ``signoff run signoff/ota34_core.toml``
 (the clean-clone CI run of commit c924622), extracted.
 
