@@ -9,19 +9,35 @@ BENCH   ?= ac
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test sim signoff clean
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+# Every script, and every bench that signoff starts with python3, runs from
+# this environment, so the system's Python is never changed.
+VENV     := build/venv
+VENV_OK  := $(VENV)/.installed
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: venv test sim signoff clean
+
+venv: $(VENV_OK)
+
+$(VENV_OK): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
 
 # unit tests of the measurement code, the model and the benches; the trim's
 # tests simulate the drawn core as extracted, so the layout comes first
-test: layout
+test: $(VENV_OK) layout
 	python3 -m pytest -q tests
 
 # one bench at one corner, while designing
-sim:
+sim: $(VENV_OK)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the whole sign-off, as CI runs it
-signoff:
+signoff: $(VENV_OK)
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
@@ -33,11 +49,11 @@ clean:
 .PHONY: blocks crossings
 
 # every block alone at the five corners and six tune currents
-blocks:
+blocks: $(VENV_OK)
 	python3 benches/blocks/run.py
 
 # the crossings of the ranges, run once outside CI
-crossings:
+crossings: $(VENV_OK)
 	python3 benches/blocks/run.py --crossings
 
 # ----------------------------------------------------------------------------
@@ -73,9 +89,24 @@ CORNERS := tt slow_cold slow_hot fast_cold fast_hot
 # Nominal psrr at every corner, three runs at once; the other plots read the
 # last 'make signoff'. signoff sim is no sign-off and its status is not the
 # figures', so plots.py fails on any figure that a run did not leave.
-plots:
+plots: $(VENV_OK)
 	rm -rf $(PLOTS) && mkdir -p $(PLOTS)
 	for corner in $(CORNERS); do echo $$corner; done | \
 	  xargs -P 3 -I CORNER sh -c 'signoff sim $(CONFIG) psrr --corner CORNER --samples 0 \
 	    --out $(PLOTS)/psrr_CORNER > $(PLOTS)/psrr_CORNER.log 2>&1; true'
 	python3 doc/plots.py --runs $(PLOTS) --out doc
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+# Each writes build/records/SWEEP/CORNER/SWEEP.txt; a failed point is
+# written there too and fails the target.
+.PHONY: f0_temp thd_sweep
+
+# f0 from -20 to 85 C with itune held at its 27 C trim
+f0_temp: $(VENV_OK) layout
+	python3 benches/records/records.py f0_temp --corner $(CORNER)
+
+# THD at code 7 against amplitude at 50 MHz and against frequency at full scale
+thd_sweep: $(VENV_OK) layout
+	python3 benches/records/records.py thd --corner $(CORNER)
