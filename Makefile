@@ -101,7 +101,7 @@ plots: $(VENV_OK)
 # ----------------------------------------------------------------------------
 # Each writes build/records/SWEEP/CORNER/SWEEP.txt; a failed point is
 # written there too and fails the target.
-.PHONY: f0_temp thd_sweep
+.PHONY: f0_temp thd_sweep eye_codes
 
 # f0 from -20 to 85 C with itune held at its 27 C trim
 f0_temp: $(VENV_OK) layout
@@ -110,3 +110,7 @@ f0_temp: $(VENV_OK) layout
 # THD at code 7 against amplitude at 50 MHz and against frequency at full scale
 thd_sweep: $(VENV_OK) layout
 	python3 benches/records/records.py thd --corner $(CORNER)
+
+# the model's eye opening at every code
+eye_codes: $(VENV_OK) layout
+	python3 benches/records/records.py eye --corner $(CORNER)

@@ -19,6 +19,7 @@ from decks import REPO, DeckError, fill, open_core
 from spice import BenchError, figures, run, run_pair
 
 MIN_ITUNE, MAX_ITUNE = 20e-6, 200e-6
+FLOOR_HZ = 1.25e9         # where the code-0 response levels off
 
 
 def environment_value(name):
@@ -72,6 +73,7 @@ def model_figures(model, transistor, frequency, densities):
     values["pole_fn_mhz"] = natural / 1e6
     values["pole_q"] = quality
     values["vo_pole_mhz"] = model.vo_pole_hz() / 1e6
+    values["real_pole_mhz"] = model.real_pole_hz() / 1e6
     values["dc_gain_db"] = 20 * math.log10(abs(model.response(LOW_HZ, 0)[0]))
 
     for code in CODES:
@@ -83,6 +85,11 @@ def model_figures(model, transistor, frequency, densities):
     error, worst = max_error(boost, transistor)
     values["boost_err_max_db"] = error
     values["boost_err_code"] = worst
+
+    # code-0 level at 1.25 GHz, and without the off segments' leakage into VO
+    without_leak = Biquad(dict(model.elements, dac_leak=(0.0, 0.0)))
+    values["code0_1g25_db"] = model.boost_db(0, FLOOR_HZ)
+    values["code0_1g25_noleak_db"] = without_leak.boost_db(0, FLOOR_HZ)
 
     # K/A at f0 against the DAC's DC count and the loop's gm/C
     gm11a = model.elements["gm11a"][0]

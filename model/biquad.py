@@ -172,6 +172,19 @@ class Biquad:
         product, total = (pair[0] * pair[1]).real, -(pair[0] + pair[1]).real
         return np.sqrt(product) / (2 * np.pi), np.sqrt(product) / total
 
+    def real_pole_hz(self):
+        """The third pole of the node equations, beside the lowest pair."""
+        poles = sorted(self.poles(), key=abs)
+        upper = [pole for pole in poles if pole.imag > 0]
+        if upper:
+            pair = min(upper, key=abs)
+            rest = [pole for pole in poles if abs(pole.imag) == 0]
+        else:
+            rest = poles[2:]
+        if len(rest) != 1:
+            raise ModelError("the node equations have no real pole beside the pair")
+        return abs(rest[0].real) / (2 * np.pi)
+
     def node(self, name):
         """g and c of a whole node, its opened loads included."""
         parts = {"v1": ("y1", "ys22a"), "v2": ("y2", "ys34"), "vo": ("yo", "ys11b", "ys22b")}[name]

@@ -128,6 +128,24 @@ def test_vo_pole_from_node():
     assert model.vo_pole_hz() == pytest.approx(GM / (2 * math.pi * 0.31e-12), rel=1e-9)
 
 
+def test_real_pole_near_a_light_vo_node():
+    elements = ideal()
+    elements["yo"] = (GM, 0.01e-12)
+    model = biquad.Biquad(elements)
+    assert model.real_pole_hz() == pytest.approx(GM / (2 * math.pi * 0.01e-12), rel=0.02)
+
+
+def test_real_pole_and_pair_give_the_determinant():
+    elements = ideal()
+    elements["yo"] = (GM, 0.3e-12)
+    model = biquad.Biquad(elements)
+    natural, _ = model.pole_pair()
+    product = model.real_pole_hz() * natural ** 2 * (2 * math.pi) ** 3
+    assert product == pytest.approx(np.linalg.det(model.conductance) / np.linalg.det(model.capacitance),
+                                    rel=1e-9)
+    assert model.real_pole_hz() > natural
+
+
 def test_noise_of_a_single_node():
     """A flat current at V1 of the ideal loop reaches the output as the
     closed transimpedance; the open density carries it as i / (s C)."""

@@ -73,7 +73,7 @@ def drift_pct(f0_mhz, target=TARGET):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def simulate(bench, corner, out, at=()):
+def simulate(bench, corner, out, at=(), name="run.log"):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
     for setting in at:
         command += ["--at", setting]
@@ -81,7 +81,7 @@ def simulate(bench, corner, out, at=()):
     (Path(out).parent / f"{Path(out).name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RecordError(f"{' '.join(command)} exited with {result.returncode}")
-    return one_log(out, bench)
+    return one_log(out, bench, name)
 
 
 def f0_temp(corner):
@@ -140,7 +140,21 @@ def thd(corner):
     return out, lines
 
 
-SWEEPS = {"f0_temp": f0_temp, "thd": thd}
+def eye(corner):
+    out = OUT / "eye" / corner
+    out.mkdir(parents=True, exist_ok=True)
+    names = [f"eye_code{code}_pct" for code in range(8)]
+    log = simulate("model", corner, out / "model", name="command.log")
+    figures = read_figures(log, names + ["eye_best_code", "itune_ua"])
+    lines = [f"corner {corner}, model at the transistors' trim ({figures['itune_ua']:.2f} uA), "
+             "PRBS7 at 1.25 Gb/s after two poles at 425 MHz",
+             "code  eye_pct"]
+    lines += [f"{code:4d}  {figures[name]:7.1f}" for code, name in enumerate(names)]
+    lines.append(f"best code {figures['eye_best_code']:.0f}")
+    return out, lines
+
+
+SWEEPS = {"f0_temp": f0_temp, "thd": thd, "eye": eye}
 
 
 def main(argv=None):
