@@ -243,7 +243,139 @@ next table gives the results of ``signoff run signoff/ota34_core.toml``
 
 The layout is shown in ``doc/ota34_core_layout.png``.
 
-8. Changes from the original bipolar design
+8. Records
+==========
+
+The sweeps below are too long for the sign-off run and are make targets
+(``make f0_temp``, ``make thd_sweep`` and ``make eye_codes``, each with
+``CORNER=``). Each table comes from one run of its target on the cells of
+commit e3d0c4f, on the schematic with the drawn core extracted. Those runs
+were made before the collector clamps and the offset loop of sections 3.5
+and 3.6 were added, and they were not repeated afterwards.
+
+8.1 Pole frequency against temperature
+--------------------------------------
+
+itune was trimmed at 27 C and then held while the temperature moved
+(``make f0_temp``, tt). The next table gives the -90 degree frequency at
+code 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature (C)
+     - f0 (MHz)
+     - From 400 MHz (%)
+   * - -20
+     - 426.0
+     - +6.5
+   * - 0
+     - 414.6
+     - +3.7
+   * - 27
+     - 399.9
+     - 0.0
+   * - 50
+     - 387.9
+     - -3.0
+   * - 85
+     - 370.5
+     - -7.4
+
+At a fixed itune the pole frequency leaves the 5 % band below about -5 C and
+above about 70 C, because gm follows 1/(R + re) and re follows the thermal
+voltage. The itune source must therefore follow temperature (section 2).
+
+8.2 Distortion against amplitude and frequency
+----------------------------------------------
+
+The next table gives the THD of the differential output at code 7 after
+the trim (``make thd_sweep``, tt and fast_cold, the corner where the trimmed
+current and with it the linear range is lowest). The full-scale input is
+200 mVppd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Frequency (MHz)
+     - THD at tt (dBc)
+     - THD at fast_cold (dBc)
+   * - 100 mVppd
+     - 50
+     - -78.5
+     - -62.7
+   * - 200 mVppd
+     - 50
+     - -65.9
+     - -49.0
+   * - 300 mVppd
+     - 50
+     - -57.9
+     - -39.2
+   * - 400 mVppd
+     - 50
+     - -51.6
+     - -30.4
+   * - 200 mVppd
+     - 20
+     - -65.9
+     - -50.2
+   * - 200 mVppd
+     - 100
+     - -65.9
+     - -47.7
+   * - 200 mVppd
+     - 150
+     - -57.8
+     - -45.6
+
+Every point at or below full scale meets the specification's -36 dBc. At
+twice full scale the fast_cold figure is -30.4 dBc, so the input must stay
+within its specified range.
+
+8.3 Eye opening against code
+----------------------------
+
+The model's vertical eye opening for PRBS7 at 1.25 Gb/s after the eye
+channel (two real poles at 425 MHz, 10.0 dB at 625 MHz) is given in the next
+table for every code (``make eye_codes``, model at the transistors' trim).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt (%)
+     - slow_hot (%)
+   * - 0
+     - 43.0
+     - 42.9
+   * - 1
+     - 76.7
+     - 75.1
+   * - 2
+     - 93.6
+     - 91.1
+   * - 3
+     - 94.5
+     - 96.0
+   * - 4
+     - 86.5
+     - 89.8
+   * - 5
+     - 81.3
+     - 82.8
+   * - 6
+     - 75.9
+     - 77.6
+   * - 7
+     - 71.1
+     - 73.1
+
+Code 3 opens the eye widest at both corners. Codes 2 to 4 keep it above
+86 %, and the stretch limit of 60 % holds from code 1 upwards.
+
+9. Changes from the original bipolar design
 ===========================================
 
 The original design is the bipolar boost biquad of the paper on the fully
