@@ -4,16 +4,21 @@
 * Each bench places xdut on these nets and drives sip/sin (50 Ohm per side) and
 * sb0..sb2 (1 kOhm per pin). With powerup = 1 the circuit starts dead, the
 * supply and the input level ramp from zero in t_ramp, and each current
-* arrives at its own time; otherwise all are on.
+* arrives at its own time; otherwise all are on. With resume = 1 a transient
+* starts from itune_was and the code b0_was..b2_was, and itune moves to its
+* value in t_ramp from t_itune (benches/powerup.sp); the benches' code
+* sources take the same parameters.
 
 .param sup_ac=0 powerup=0 t_ramp=100n t_itune=1n t_iref=1n
+.param resume=0 itune_was=50u b0_was=0 b1_was=0 b2_was=0
 
 * supply, with its ac and its ramp
 vsup  sup 0 dc {vdd*(1-powerup)} ac {sup_ac} pwl(0 {vdd*(1-powerup)} {t_ramp} {vdd})
 rsup  sup vdd 1
 
 * currents into itune and iref, with a 1 MOhm source resistance
-iitune sup itune dc {itune*(1-powerup)} pwl(0 {itune*(1-powerup)} {t_itune} {itune*(1-powerup)} {t_itune+t_ramp} {itune})
+iitune sup itune dc {itune*(1-powerup)}
++      pwl(0 {(itune+resume*(itune_was-itune))*(1-powerup)} {t_itune} {(itune+resume*(itune_was-itune))*(1-powerup)} {t_itune+t_ramp} {itune})
 ritune sup itune 1meg
 iiref  sup iref dc {50u*(1-powerup)} pwl(0 {50u*(1-powerup)} {t_iref} {50u*(1-powerup)} {t_iref+t_ramp} 50u)
 riref  sup iref 1meg

@@ -1,8 +1,8 @@
 *==============================================================================
 * overload.sp  400 MHz gain at full scale, before and after a burst
 *==============================================================================
-* Full scale (200 mVppd) at 400 MHz and code 7, with a 1 Vppd burst from 150 to
-* 170 ns. The transient gain before and after the burst is held to the ac gain.
+* Full scale (200 mVppd) at 400 MHz and code 7, with a 1 Vppd burst from 90 to
+* 110 ns. The transient gain before and after the burst is held to the ac gain.
 .include ../cells/biquad.sp
 .include fixture.sp
 
@@ -10,11 +10,11 @@ xdut  inp inn outp outn b0 b1 b2 itune iref vdd 0  biquad
 
 vip sip1 0 dc 1.45 ac 0.5
 vin sin1 0 dc 1.45 ac -0.5
-bip sip sip1 v = {amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 150n) * (time < 170n))
-bin sin sin1 v = -{amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 150n) * (time < 170n))
-vb0 sb0 0 {vdig*b0}
-vb1 sb1 0 {vdig*b1}
-vb2 sb2 0 {vdig*b2}
+bip sip sip1 v = {amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 90n) * (time < 110n))
+bin sin sin1 v = -{amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 90n) * (time < 110n))
+vb0 sb0 0 dc {vdig*b0} pwl(0 {vdig*(b0+resume*(b0_was-b0))} 1n {vdig*(b0+resume*(b0_was-b0))} 1.1n {vdig*b0})
+vb1 sb1 0 dc {vdig*b1} pwl(0 {vdig*(b1+resume*(b1_was-b1))} 1n {vdig*(b1+resume*(b1_was-b1))} 1.1n {vdig*b1})
+vb2 sb2 0 dc {vdig*b2} pwl(0 {vdig*(b2+resume*(b2_was-b2))} 1n {vdig*(b2+resume*(b2_was-b2))} 1.1n {vdig*b2})
 
 .param itune=50u b0=0 b1=0 b2=0 amp=0
 .param vdd=2.5 vdig=1.2
@@ -24,9 +24,7 @@ set num_threads=1
 let gain_ac = 0
 .include trim.sp
 
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
+set op_code = 7
 .include powerup.sp
 ac lin 3 399e6 401e6
 let h = v(outp) - v(outn)
@@ -35,12 +33,12 @@ let gain_ac[0] = gain_400
 
 alterparam amp = 0.05
 reset
-tran 10p 350n 0 10p
+tran 20p 290n 0 20p
 let vod = v(outp) - v(outn)
-meas tran top_before max vod from=110n to=150n
-meas tran bottom_before min vod from=110n to=150n
-meas tran top_after max vod from=300n to=350n
-meas tran bottom_after min vod from=300n to=350n
+meas tran top_before max vod from=50n to=90n
+meas tran bottom_before min vod from=50n to=90n
+meas tran top_after max vod from=240n to=290n
+meas tran bottom_after min vod from=240n to=290n
 let gain_before = (top_before - bottom_before) / 2 / 0.1
 let gain_after = (top_after - bottom_after) / 2 / 0.1
 let err_before = abs(20 * log10(gain_before / gain_ac))

@@ -47,7 +47,7 @@ while scenario < 4
   end
   reset
   let t_stop = t_last + 3e-6
-  tran 1n $&t_stop
+  tran 1n $&t_stop 0 5n
   let n_end = length(time) - 1
   let cm1 = (v(xdut.v1p) + v(xdut.v1n)) / 2
   let cm2 = (v(xdut.v2p) + v(xdut.v2n)) / 2

@@ -5,7 +5,7 @@
 * analysis: vectors made then live in the constants plot and outlast every
 * later analysis, so they are only ever assigned by index. Secant steps on
 * ln(itune) against ln(f0) from 50 uA, to 0.5 %, inside the 20 to 200 uA pin
-* range. A step without a -90 degree crossing ends the run. Leaves itune_trim,
+* range, each from the last step's state (benches/powerup.sp). A step without a -90 degree crossing ends the run. Leaves itune_trim,
 * f0 and trim_steps.
 
 let itune_trim = 50e-6
@@ -20,13 +20,11 @@ let trim_goal = ln(400e6)
 let trim_low = ln(20e-6)
 let trim_high = ln(200e-6)
 let trim_done = 0
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 0
+set op_code = 0
 
 while trim_done = 0
   let itune_trim[0] = exp(trim_x)
-  alterparam itune = $&itune_trim
+  set op_itune = $&itune_trim
   .include powerup.sp
   ac dec 200 100e6 1.6e9
   let h = v(outp) - v(outn)

@@ -41,17 +41,12 @@ VECTORS = ([f"v({NODES[node]}{side})" for node in NODES for side in "pn"]
            + [f"i({source}{side})" for _, source in OPENED.values() for side in "pn"])
 
 
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(3)]
-
-
 def control_lines(powerup):
     """Control lines of blocks.sp: every code's power-up, its ac runs and the noise."""
     lines = []
     for code in CODES:
         lines += ["", f"* code {code}", "alterparam open = 0",
-                  *(f"alterparam b{bit} = {value}" for bit, value in enumerate(bits(code))),
-                  f".include {powerup}", "alterparam open = 1"]
+                  f"set op_code = {code}", f".include {powerup}", "alterparam open = 1"]
         for run in (RUNS if code == 0 else CODE_RUNS):
             lines += [*(f"alterparam {parameter} = 1" for parameter in RUNS[run]), "reset", SWEEP,
                       f"wrdata {table_name(code, run)} {' '.join(VECTORS)}",

@@ -14,24 +14,20 @@ xdut  inp inn outp outn b0 b1 b2 itune iref vdd 0  biquad
 * stimulus
 vip sip 0 dc 1.45 ac 0.5
 vin sin 0 dc 1.45 ac -0.5
-vb0 sb0 0 {vdig*b0}
-vb1 sb1 0 {vdig*b1}
-vb2 sb2 0 {vdig*b2}
+vb0 sb0 0 dc {vdig*b0} pwl(0 {vdig*(b0+resume*(b0_was-b0))} 1n {vdig*(b0+resume*(b0_was-b0))} 1.1n {vdig*b0})
+vb1 sb1 0 dc {vdig*b1} pwl(0 {vdig*(b1+resume*(b1_was-b1))} 1n {vdig*(b1+resume*(b1_was-b1))} 1.1n {vdig*b1})
+vb2 sb2 0 dc {vdig*b2} pwl(0 {vdig*(b2+resume*(b2_was-b2))} 1n {vdig*(b2+resume*(b2_was-b2))} 1.1n {vdig*b2})
 
 .param itune=@ITUNE@ b0=0 b1=0 b2=0
 
 .control
 set num_threads=1
 let f0 = @F0@
+set op_itune = @ITUNE@
 let sel = 0
 
 while sel < 8
-  let bit0 = sel % 2
-  let bit1 = floor(sel / 2) % 2
-  let bit2 = floor(sel / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  set op_code = $&sel
   .include @REPO@/benches/powerup.sp
   ac dec 100 1e6 2e9
   let h = v(outp) - v(outn)
