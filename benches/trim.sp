@@ -5,8 +5,9 @@
 * analysis: vectors made then live in the constants plot and outlast every
 * later analysis, so they are only ever assigned by index. Secant steps on
 * ln(itune) against ln(f0) from 50 uA, to 0.5 %, inside the 20 to 200 uA pin
-* range, each from the last step's state (benches/powerup.sp). A step without a -90 degree crossing ends the run. Leaves itune_trim,
-* f0 and trim_steps.
+* range, each from the last step's state (benches/powerup.sp). A step
+* without a -90 degree crossing ends the run. Leaves itune_trim, f0 and
+* trim_steps.
 
 let itune_trim = 50e-6
 let f0 = 0

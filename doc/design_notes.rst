@@ -124,6 +124,63 @@ guesses needs the fallback. The ramp was cut from 1.5 us to 600 ns, since
 start-up settles within 100 ns of the ramp's end (``startup``); tt and
 slow_cold give the same figures to the last printed digit.
 
+1.10 One ramp a run
+-------------------
+With a ramp before every operating point (1.9), ``ac`` ran 10 to 12 ramps a
+corner and ``psrr`` 10 a mismatch sample, and the sign-off run took 47 to
+52 minutes on 8 cores. Each ramp also solved the dead state first, which took
+dynamic gmin stepping and about 5 s. A move from the last settled state was
+tried first: a 300 ns transient that starts in the last code's operating
+point and steps the code bits to the next code. At slow_hot Newton missed
+from its end at code 2 (after code 1), dynamic gmin stepping failed and true
+gmin stepping converged (``ac``, slow_hot). A scratch deck copied from
+``ac`` at slow_hot showed why. After the move every node with a guess was
+within 5 mV of the operating point, except the emitters of the pairs that
+had just switched off (e3, e4 and tn of xs1a and xs1b), which float and rise
+slowly and were 169 mV below it. After a ramp at code 2 every off pair's
+emitters are 150 to 157 mV below their level, and Newton converges from
+there. Neither an iteration limit of 1000 nor the solved operating point
+itself as the guess let Newton converge without gmin stepping at code 2.
+
+Every run now takes one ramp, at code 0. The dead state is all zeros there,
+so the ramp starts from it without solving it (``uic``). The code-0 state is
+kept, and every later state starts from it and never from another code's:
+
+* a new itune (a trim step) comes from a 300 ns transient from the code-0
+  state, with itune moving over 20 ns, and becomes the code-0 state,
+* codes 1, 2 and 4 come from a 300 ns transient from the code-0 state with
+  the bit stepping at 1 ns, and the end is kept as that bit's state,
+* every other code takes the code-0 state plus the change that each of its
+  bits made in its own state, since a bit moves only its own segments and
+  receiver. A code with a bit that has no state yet (code 7 alone, as in
+  ``power``) takes a transient of its own.
+
+At slow_hot Newton still needs dynamic gmin stepping at some codes, as it
+did after the ramps of codes 4, 5 and 6 before (codes 2, 3 and 5 now, in
+``ac``). It converges in every case, no run takes the transient fallback,
+and the figures are the same. Every figure of ``ac`` agrees with the
+ramp-per-point runs to the last printed digit at the five corners, and the
+supply gain of every code of ``psrr`` at two mismatch samples, itune trim
+steps included. The CPU time of ``ac`` fell from 237 to 108 s at tt and
+from 246 to 184 s at slow_hot, and ``psrr`` from 219 to 106 s a sample
+(``signoff sim``, one run at a time on a shared machine).
+
+1.11 Fixed time steps of the transient benches
+----------------------------------------------
+``overload`` held its transient to 10 ps steps over 350 ns and ``thd`` to
+10 ps over 380 ns, 400 to 530 s of CPU time a corner at tt, and ``startup``
+to 1 ns over 22 us of its four scenarios. The 400 MHz burst of ``overload``
+now starts at 90 ns instead of 150 ns, with both windows moved with it
+(40 ns before the burst, and 50 ns from 130 ns after its end), and both
+benches take 20 ps steps. ``startup`` keeps its events and its 3 us after
+the last one, which must exceed the 2 us limit, and takes steps of up to
+5 ns. At tt THD reads -65.925 dBc with either step, the gain error after
+overload 0.101 dB against 0.095 dB and the settling 100.0 ns against
+100.7 ns. The CPU time at tt fell from 526 to 233 s (``overload``), from
+401 to 198 s (``thd``) and from 283 to 111 s (``startup``). ``code_step`` was also tried
+with 100 ps steps and its step 100 ns earlier: its common-mode move read
+27.5 mV against 28.8 mV, and it was left as it was.
+
 2. Transfer function
 ====================
 
