@@ -128,23 +128,21 @@ slow_cold give the same figures to the last printed digit.
 -------------------
 With a ramp before every operating point (1.9), ``ac`` ran 10 to 12 ramps a
 corner and ``psrr`` 10 a mismatch sample, and the sign-off run took 47 to
-52 minutes on 8 cores. Each ramp also solved the dead state first, which took
-dynamic gmin stepping and about 5 s. A move from the last settled state was
-tried first: a 300 ns transient that starts in the last code's operating
-point and steps the code bits to the next code. At slow_hot Newton missed
-from its end at code 2 (after code 1), dynamic gmin stepping failed and true
-gmin stepping converged (``ac``, slow_hot). A scratch deck copied from
-``ac`` at slow_hot showed why. After the move every node with a guess was
-within 5 mV of the operating point, except the emitters of the pairs that
-had just switched off (e3, e4 and tn of xs1a and xs1b), which float and rise
-slowly and were 169 mV below it. After a ramp at code 2 every off pair's
-emitters are 150 to 157 mV below their level, and Newton converges from
-there. Neither an iteration limit of 1000 nor the solved operating point
-itself as the guess let Newton converge without gmin stepping at code 2.
+52 minutes on 8 cores. A move from the last settled state was tried first: a
+300 ns transient that starts in the last code's operating point and steps
+the code bits to the next code. At slow_hot Newton missed from its end at
+code 2 (after code 1), dynamic gmin stepping failed and true gmin stepping
+converged (``ac``, slow_hot). A scratch deck copied from ``ac`` at slow_hot
+showed why. After the move every node with a guess was within 5 mV of the
+operating point, except the emitters of the pairs that had just switched off
+(e3, e4 and tn of xs1a and xs1b), which float and rise slowly and were
+169 mV below it. After a ramp at code 2 every off pair's emitters are 150 to
+157 mV below their level, and Newton converges from there. Neither an
+iteration limit of 1000 nor the solved operating point itself as the guess
+let Newton converge without gmin stepping at code 2.
 
-Every run now takes one ramp, at code 0. The dead state is all zeros there,
-so the ramp starts from it without solving it (``uic``). The code-0 state is
-kept, and every later state starts from it and never from another code's:
+Every run now takes one ramp, at code 0, and keeps that code-0 state. Every
+later state starts from it and never from another code's:
 
 * a new itune (a trim step) comes from a 300 ns transient from the code-0
   state, with itune moving over 20 ns, and becomes the code-0 state,
@@ -155,31 +153,44 @@ kept, and every later state starts from it and never from another code's:
   receiver. A code with a bit that has no state yet (code 7 alone, as in
   ``power``) takes a transient of its own.
 
-At slow_hot Newton still needs dynamic gmin stepping at some codes, as it
-did after the ramps of codes 4, 5 and 6 before (codes 2, 3 and 5 now, in
-``ac``). It converges in every case, no run takes the transient fallback,
-and the figures are the same. Every figure of ``ac`` agrees with the
-ramp-per-point runs to the last printed digit at the five corners, and the
-supply gain of every code of ``psrr`` at two mismatch samples, itune trim
-steps included. The CPU time of ``ac`` fell from 237 to 108 s at tt and
-from 246 to 184 s at slow_hot, and ``psrr`` from 219 to 106 s a sample
-(``signoff sim``, one run at a time on a shared machine).
+Two costs of the old ramp went too. The dead state is all zeros at code 0,
+so the ramp now starts from it without solving it (``uic``); its solution
+took dynamic gmin stepping and about 5 s. The control loops over the 235
+guesses took about 1.5 s a pass while the plots of earlier analyses were
+kept, and 0.05 s in the constants plot, so they now run there and the other
+plots are destroyed.
+
+At slow_hot Newton still needs dynamic gmin stepping at codes 2, 3, 5 and 6,
+as it did after the ramps of codes 4, 5 and 6 before. It converges in every
+case and no run takes the transient fallback. Every figure of ``ac`` agrees
+with the ramp-per-point runs to the last printed digit at the five corners
+(at slow_cold the f0 error reads 0.4217 against 0.42168 %), and so do the
+supply gain of every code of ``psrr`` at two mismatch samples and the
+figures of ``cmfb``, ``noise``, ``power``, ``code_step`` and ``thd``.
+``model`` moves within Newton's tolerance (model boosts by 0.001 dB, the
+eye by 0.02 %), since its block runs start their codes from transients
+instead of ramps. The CPU time of ``ac`` fell from 249 to 106 s at
+slow_hot, and ``psrr`` from 220 to 47 s a sample (``signoff sim``, one run
+at a time on a shared machine).
 
 1.11 Fixed time steps of the transient benches
 ----------------------------------------------
 ``overload`` held its transient to 10 ps steps over 350 ns and ``thd`` to
-10 ps over 380 ns, 400 to 530 s of CPU time a corner at tt, and ``startup``
-to 1 ns over 22 us of its four scenarios. The 400 MHz burst of ``overload``
-now starts at 90 ns instead of 150 ns, with both windows moved with it
-(40 ns before the burst, and 50 ns from 130 ns after its end), and both
-benches take 20 ps steps. ``startup`` keeps its events and its 3 us after
-the last one, which must exceed the 2 us limit, and takes steps of up to
-5 ns. At tt THD reads -65.925 dBc with either step, the gain error after
-overload 0.101 dB against 0.095 dB and the settling 100.0 ns against
-100.7 ns. The CPU time at tt fell from 526 to 233 s (``overload``), from
-401 to 198 s (``thd``) and from 283 to 111 s (``startup``). ``code_step`` was also tried
-with 100 ps steps and its step 100 ns earlier: its common-mode move read
-27.5 mV against 28.8 mV, and it was left as it was.
+10 ps over 380 ns, about 400 s of CPU time a corner each, and ``startup`` to
+1 ns over the 22 us of its four scenarios. Both 10 ps benches now take 20 ps
+steps, which still give 125 points a period at 400 MHz and 1000 at 50 MHz.
+The burst of ``overload`` starts at 90 ns instead of 150 ns, and both of its
+windows moved with it (40 ns before the burst, and 50 ns from 130 ns after
+its end). ``startup`` keeps its events and the 3 us after the last one,
+which must exceed the 2 us limit, and takes steps of up to 5 ns. THD reads
+the same -65.925 dBc at tt and -49.037 dBc at fast_cold. The gain error
+after overload reads 0.101 dB against 0.095 dB at tt and 0.482 dB against
+0.477 dB at fast_cold. The settling reads 100.0 ns against 100.7 ns at tt
+and 99.6 ns against 100.4 ns at slow_hot, each scenario within 1.1 ns. The
+CPU time at tt fell from 526 to 233 s (``overload``), from 401 to 198 s
+(``thd``) and from 283 to 111 s (``startup``). ``code_step`` was tried with
+100 ps steps and its code step 100 ns earlier, and its common-mode move read
+27.5 mV against 28.8 mV, so its transient was left as it was.
 
 2. Transfer function
 ====================
