@@ -160,18 +160,19 @@ guesses took about 1.5 s a pass while the plots of earlier analyses were
 kept, and 0.05 s in the constants plot, so they now run there and the other
 plots are destroyed.
 
-At slow_hot Newton still needs dynamic gmin stepping at codes 2, 3, 5 and 6,
-as it did after the ramps of codes 4, 5 and 6 before. It converges in every
-case and no run takes the transient fallback. Every figure of ``ac`` agrees
+Newton still needs dynamic gmin stepping at codes 2, 3, 5 and 6 at
+slow_hot and at codes 1 to 7 at fast_hot, as it did after the ramps of codes
+4, 5 and 6 at slow_hot and of codes 1 to 7 at fast_hot before. It converges
+in every case and no run takes the transient fallback. Every figure of ``ac`` agrees
 with the ramp-per-point runs to the last printed digit at the five corners
 (at slow_cold the f0 error reads 0.4217 against 0.42168 %), and so do the
 supply gain of every code of ``psrr`` at two mismatch samples and the
 figures of ``cmfb``, ``noise``, ``power``, ``code_step`` and ``thd``.
 ``model`` moves within Newton's tolerance (model boosts by 0.001 dB, the
 eye by 0.02 %), since its block runs start their codes from transients
-instead of ramps. The CPU time of ``ac`` fell from 249 to 106 s at
-slow_hot, and ``psrr`` from 220 to 47 s a sample (``signoff sim``, one run
-at a time on a shared machine).
+instead of ramps. The CPU time of ``ac`` fell from 239 to 55 s at tt and
+from 249 to 106 s at slow_hot, and that of ``psrr`` from 220 to 47 s a
+sample (``signoff sim``, two runs at a time on a shared machine).
 
 1.11 Fixed time steps of the transient benches
 ----------------------------------------------
