@@ -162,8 +162,10 @@ plots are destroyed.
 
 Newton still needs dynamic gmin stepping at codes 2, 3, 5 and 6 at
 slow_hot and at codes 1 to 7 at fast_hot, as it did after the ramps of codes
-4, 5 and 6 at slow_hot and of codes 1 to 7 at fast_hot before. It converges
-in every case and no run takes the transient fallback. Every figure of ``ac`` agrees
+4, 5 and 6 at slow_hot and of codes 1 to 7 at fast_hot before. In the block
+runs of ``model`` at slow_hot one operating point took true gmin stepping
+after dynamic gmin stepping had failed, which no ramp-per-point run did. It
+converges in every case and no run takes the transient fallback. Every figure of ``ac`` agrees
 with the ramp-per-point runs to the last printed digit at the five corners
 (at slow_cold the f0 error reads 0.4217 against 0.42168 %), and so do the
 supply gain of every code of ``psrr`` at two mismatch samples and the
