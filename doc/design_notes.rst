@@ -141,40 +141,48 @@ operating point, except the emitters of the pairs that had just switched off
 iteration limit of 1000 nor the solved operating point itself as the guess
 let Newton converge without gmin stepping at code 2.
 
-Every run now takes one ramp, at code 0, and keeps that code-0 state. Every
-later state starts from it and never from another code's:
+Next, the states of the three bits were each taken from a 300 ns transient
+from a kept code-0 state with the bit stepping at 1 ns. That gave the figures
+of the ramp-per-point runs at the five corners, but with the planted fault
+``crossed_lsb.patch`` at slow_hot Newton at code 2 fell back to the
+transient operating point, and code 2 read 5.480 dB against 5.639 dB from
+its own ramp (``ac``, slow_hot, fault applied, each way). The bit states now
+come from ramps, which gives 5.639 dB there with no fallback.
+
+Every run now takes one ramp at code 0 and keeps that code-0 state, and no
+state starts from another code's:
 
 * a new itune (a trim step) comes from a 300 ns transient from the code-0
   state, with itune moving over 20 ns, and becomes the code-0 state,
-* codes 1, 2 and 4 come from a 300 ns transient from the code-0 state with
-  the bit stepping at 1 ns, and the end is kept as that bit's state,
+* codes 1, 2 and 4 come from their own ramps, and each end is kept as that
+  bit's state,
 * every other code takes the code-0 state plus the change that each of its
   bits made in its own state, since a bit moves only its own segments and
   receiver. A code with a bit that has no state yet (code 7 alone, as in
-  ``power``) takes a transient of its own.
+  ``power``) takes a ramp of its own.
 
 Two costs of the old ramp went too. The dead state is all zeros at code 0,
-so the ramp now starts from it without solving it (``uic``); its solution
-took dynamic gmin stepping and about 5 s. The control loops over the 235
-guesses took about 1.5 s a pass while the plots of earlier analyses were
-kept, and 0.05 s in the constants plot, so they now run there and the other
-plots are destroyed.
+so that ramp starts from it without solving it (``uic``); the solution took
+dynamic gmin stepping and about 5 s. The control loops over the 235 guesses
+took about 1.5 s a pass while the plots of earlier analyses were kept, and
+0.05 s in the constants plot, so they now run there and the other plots are
+destroyed.
 
-Newton still needs dynamic gmin stepping at codes 2, 3, 5 and 6 at
-slow_hot and at codes 1 to 7 at fast_hot, as it did after the ramps of codes
-4, 5 and 6 at slow_hot and of codes 1 to 7 at fast_hot before. In the block
-runs of ``model`` at slow_hot one operating point took true gmin stepping
-after dynamic gmin stepping had failed, which no ramp-per-point run did. It
-converges in every case and no run takes the transient fallback. Every figure of ``ac`` agrees
-with the ramp-per-point runs to the last printed digit at the five corners
-(at slow_cold the f0 error reads 0.4217 against 0.42168 %), and so do the
-supply gain of every code of ``psrr`` at two mismatch samples and the
-figures of ``cmfb``, ``noise``, ``power``, ``code_step`` and ``thd``.
-``model`` moves within Newton's tolerance (model boosts by 0.001 dB, the
-eye by 0.02 %), since its block runs start their codes from transients
-instead of ramps. The CPU time of ``ac`` fell from 239 to 55 s at tt and
-from 249 to 106 s at slow_hot, and that of ``psrr`` from 220 to 47 s a
-sample (``signoff sim``, two runs at a time on a shared machine).
+Newton still needs dynamic gmin stepping after some ramps and sums at tt,
+slow_hot and fast_hot, as it did after the ramps before. It converges every
+time, and no run took true gmin stepping or the transient fallback. Every
+figure of ``ac`` agrees with the ramp-per-point runs at the five corners to
+the last printed digit but one: at tt the top-code boost reads 12.794 dB
+against 12.793 dB and the largest step error 0.1247 dB against 0.1237 dB,
+and at slow_cold the f0 error 0.4217 % against 0.42168 %. The supply gains of
+every code of ``psrr`` at two mismatch samples agree within 0.0001 dB. The
+figures of ``cmfb``, ``noise``, ``power``, ``code_step``, ``thd`` and ``vce``
+are the same at tt and at slow_hot or fast_cold; the benches that take
+code 7 alone reach it by its own ramp, as before. ``model`` moves within
+Newton's tolerance (model boosts by 0.001 dB, the eye by 0.02 %). The CPU
+time of ``ac`` fell from 239 to 77 s at tt and from 249 to 92 s at slow_hot,
+and that of ``psrr`` from 220 to 75 s a sample (``signoff sim``, two runs at
+a time on a shared machine).
 
 1.11 Fixed time steps of the transient benches
 ----------------------------------------------
