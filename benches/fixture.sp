@@ -5,12 +5,11 @@
 * sb0..sb2 (1 kOhm per pin). With powerup = 1 the circuit starts dead, the
 * supply and the input level ramp from zero in t_ramp, and each current
 * arrives at its own time; otherwise all are on. With resume = 1 a transient
-* starts from itune_was and the code b0_was..b2_was, and itune moves to its
-* value in t_ramp from t_itune (benches/powerup.sp); the benches' code
-* sources take the same parameters.
+* starts from itune_was, and itune moves to its value in t_ramp from t_itune
+* (benches/powerup.sp).
 
 .param sup_ac=0 powerup=0 t_ramp=100n t_itune=1n t_iref=1n
-.param resume=0 itune_was=50u b0_was=0 b1_was=0 b2_was=0
+.param resume=0 itune_was=50u
 
 * supply, with its ac and its ramp
 vsup  sup 0 dc {vdd*(1-powerup)} ac {sup_ac} pwl(0 {vdd*(1-powerup)} {t_ramp} {vdd})

@@ -12,9 +12,9 @@ vip sip1 0 dc 1.45 ac 0.5
 vin sin1 0 dc 1.45 ac -0.5
 bip sip sip1 v = {amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 90n) * (time < 110n))
 bin sin sin1 v = -{amp} * sin(2 * pi * 400e6 * time) * (1 + 4 * (time > 90n) * (time < 110n))
-vb0 sb0 0 dc {vdig*b0} pwl(0 {vdig*(b0+resume*(b0_was-b0))} 1n {vdig*(b0+resume*(b0_was-b0))} 1.1n {vdig*b0})
-vb1 sb1 0 dc {vdig*b1} pwl(0 {vdig*(b1+resume*(b1_was-b1))} 1n {vdig*(b1+resume*(b1_was-b1))} 1.1n {vdig*b1})
-vb2 sb2 0 dc {vdig*b2} pwl(0 {vdig*(b2+resume*(b2_was-b2))} 1n {vdig*(b2+resume*(b2_was-b2))} 1.1n {vdig*b2})
+vb0 sb0 0 {vdig*b0}
+vb1 sb1 0 {vdig*b1}
+vb2 sb2 0 {vdig*b2}
 
 .param itune=50u b0=0 b1=0 b2=0 amp=0
 .param vdd=2.5 vdig=1.2

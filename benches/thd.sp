@@ -9,9 +9,9 @@ xdut  inp inn outp outn b0 b1 b2 itune iref vdd 0  biquad
 * stimulus, 50 mV peak per side (200 mVppd)
 vip sip 0 dc 1.45 ac 0.5 sin(1.45 {amp} 50e6)
 vin sin 0 dc 1.45 ac -0.5 sin(1.45 {-amp} 50e6)
-vb0 sb0 0 dc {vdig*b0} pwl(0 {vdig*(b0+resume*(b0_was-b0))} 1n {vdig*(b0+resume*(b0_was-b0))} 1.1n {vdig*b0})
-vb1 sb1 0 dc {vdig*b1} pwl(0 {vdig*(b1+resume*(b1_was-b1))} 1n {vdig*(b1+resume*(b1_was-b1))} 1.1n {vdig*b1})
-vb2 sb2 0 dc {vdig*b2} pwl(0 {vdig*(b2+resume*(b2_was-b2))} 1n {vdig*(b2+resume*(b2_was-b2))} 1.1n {vdig*b2})
+vb0 sb0 0 {vdig*b0}
+vb1 sb1 0 {vdig*b1}
+vb2 sb2 0 {vdig*b2}
 
 .param itune=50u b0=0 b1=0 b2=0 amp=0
 .param vdd=2.5 vdig=1.2

@@ -162,8 +162,8 @@ state starts from another code's:
   ``power``) takes a ramp of its own.
 
 Two costs of the old ramp went too. The dead state is all zeros at code 0,
-so that ramp starts from it without solving it (``uic``); the solution took
-dynamic gmin stepping and about 5 s. The control loops over the 235 guesses
+so that ramp starts from it without solving it (``uic``), where solving it
+took dynamic gmin stepping and about 5 s. The control loops over the 235 guesses
 took about 1.5 s a pass while the plots of earlier analyses were kept, and
 0.05 s in the constants plot, so they now run there and the other plots are
 destroyed.
@@ -171,18 +171,18 @@ destroyed.
 Newton still needs dynamic gmin stepping after some ramps and sums at tt,
 slow_hot and fast_hot, as it did after the ramps before. It converges every
 time, and no run took true gmin stepping or the transient fallback. Every
-figure of ``ac`` agrees with the ramp-per-point runs at the five corners to
-the last printed digit but one: at tt the top-code boost reads 12.794 dB
-against 12.793 dB and the largest step error 0.1247 dB against 0.1237 dB,
-and at slow_cold the f0 error 0.4217 % against 0.42168 %. The supply gains of
-every code of ``psrr`` at two mismatch samples agree within 0.0001 dB. The
-figures of ``cmfb``, ``noise``, ``power``, ``code_step``, ``thd`` and ``vce``
-are the same at tt and at slow_hot or fast_cold; the benches that take
-code 7 alone reach it by its own ramp, as before. ``model`` moves within
-Newton's tolerance (model boosts by 0.001 dB, the eye by 0.02 %). The CPU
-time of ``ac`` fell from 239 to 77 s at tt and from 249 to 92 s at slow_hot,
-and that of ``psrr`` from 220 to 75 s a sample (``signoff sim``, two runs at
-a time on a shared machine).
+figure of ``ac`` agrees with the ramp-per-point runs at the five corners
+within 0.001 dB, 0.001 degree and 0.0001 %. The largest changes are at tt,
+where the top-code boost reads 12.794 dB against 12.793 dB and the largest
+step error 0.1247 dB against 0.1237 dB. The supply gains of every code of
+``psrr`` at two mismatch samples agree within 0.0001 dB. The figures of
+``cmfb``, ``noise``, ``power``, ``code_step``, ``thd`` and ``vce`` are the
+same at tt and at slow_hot or fast_cold, and the benches that take code 7
+alone reach it by its own ramp, as before. ``model`` moves within Newton's
+tolerance (model boosts by 0.001 dB, the eye by 0.02 %). The CPU time of
+``ac`` fell from 239 to 77 s at tt and from 249 to 92 s at slow_hot, and
+that of ``psrr`` from 220 to 75 s a sample (``signoff sim``, two runs at a
+time on a shared machine).
 
 1.11 Fixed time steps of the transient benches
 ----------------------------------------------

@@ -11,9 +11,9 @@ xdut  inp inn outp outn b0 b1 b2 itune iref vdd 0  biquad
 * stimulus
 vip sip 0 dc 1.45 ac 0.5
 vin sin 0 dc 1.45 ac -0.5
-vb0 sb0 0 dc {vdig*b0} pwl(0 {vdig*(b0+resume*(b0_was-b0))} 1n {vdig*(b0+resume*(b0_was-b0))} 1.1n {vdig*b0})
-vb1 sb1 0 dc {vdig*b1} pwl(0 {vdig*(b1+resume*(b1_was-b1))} 1n {vdig*(b1+resume*(b1_was-b1))} 1.1n {vdig*b1})
-vb2 sb2 0 dc {vdig*b2} pwl(0 {vdig*(b2+resume*(b2_was-b2))} 1n {vdig*(b2+resume*(b2_was-b2))} 1.1n {vdig*b2})
+vb0 sb0 0 {vdig*b0}
+vb1 sb1 0 {vdig*b1}
+vb2 sb2 0 {vdig*b2}
 
 .param itune=50u b0=0 b1=0 b2=0
 
