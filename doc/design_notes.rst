@@ -198,7 +198,7 @@ the same -65.925 dBc at tt and -49.037 dBc at fast_cold. The gain error
 after overload reads 0.101 dB against 0.095 dB at tt and 0.482 dB against
 0.477 dB at fast_cold. The settling reads 100.0 ns against 100.7 ns at tt
 and 99.6 ns against 100.4 ns at slow_hot, each scenario within 1.1 ns. The
-CPU time at tt fell from 529 to 191 s (``overload``), from 404 to 174 s
+CPU time at tt fell from 529 to 165 s (``overload``), from 404 to 157 s
 (``thd``) and from 285 to 112 s (``startup``), with the operating points of
 1.10. ``code_step`` was tried with 100 ps steps and its code step 100 ns
 earlier, and its common-mode move read 27.5 mV against 28.8 mV, so its
