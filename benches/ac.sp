@@ -26,12 +26,7 @@ let vds_min = 10
 
 * eight codes at the trimmed itune
 while sel < 8
-  let bit0 = sel % 2
-  let bit1 = floor(sel / 2) % 2
-  let bit2 = floor(sel / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  set op_code = $&sel
   .include powerup.sp
   ac dec 100 1e6 2e9
   let h = v(outp) - v(outn)

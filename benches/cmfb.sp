@@ -46,9 +46,7 @@ let pm = vector(3)
 .include trim.sp
 
 * one loop excited at a time, code 7, from the closed-loop operating point
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
+set op_code = 7
 .include powerup.sp
 alterparam ac1 = 1
 reset

@@ -20,9 +20,7 @@ vb2 sb2 0 {vdig*b2}
 set num_threads=1
 .include trim.sp
 
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
+set op_code = 7
 .include powerup.sp
 noise v(outp,outn) vip dec 20 10e6 1e9
 let vn_uvrms = onoise_total * 1e6

@@ -20,9 +20,7 @@ set num_threads=1
 .include trim.sp
 
 * every current drawn from the supply source, itune and iref included
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
+set op_code = 7
 .include powerup.sp
 alterparam amp = 0.05
 reset

@@ -22,17 +22,11 @@ let worst = 1000
 let sel = 0
 .include trim.sp
 
+alterparam sup_ac = 1
+alterparam in_ac = 0
 while sel < 8
-  let bit0 = sel % 2
-  let bit1 = floor(sel / 2) % 2
-  let bit2 = floor(sel / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  set op_code = $&sel
   .include powerup.sp
-  alterparam sup_ac = 1
-  alterparam in_ac = 0
-  reset
   ac lin 3 99e6 101e6
   let h = v(outp) - v(outn)
   meas ac supply_gain find vdb(h) at=100e6

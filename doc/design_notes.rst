@@ -124,6 +124,86 @@ guesses needs the fallback. The ramp was cut from 1.5 us to 600 ns, since
 start-up settles within 100 ns of the ramp's end (``startup``); tt and
 slow_cold give the same figures to the last printed digit.
 
+1.10 One ramp a run
+-------------------
+With a ramp before every operating point (1.9), ``ac`` ran 10 to 12 ramps a
+corner and ``psrr`` 10 a mismatch sample, and the sign-off run took 47 to
+52 minutes on 8 cores. A move from the last settled state was tried first: a
+300 ns transient that starts in the last code's operating point and steps
+the code bits to the next code. At slow_hot Newton missed from its end at
+code 2 (after code 1), dynamic gmin stepping failed and true gmin stepping
+converged (``ac``, slow_hot). A scratch deck copied from ``ac`` at slow_hot
+showed why. After the move every node with a guess was within 5 mV of the
+operating point, except the emitters of the pairs that had just switched off
+(e3, e4 and tn of xs1a and xs1b), which float and rise slowly and were
+169 mV below it. After a ramp at code 2 every off pair's emitters are 150 to
+157 mV below their level, and Newton converges from there. Neither an
+iteration limit of 1000 nor the solved operating point itself as the guess
+let Newton converge without gmin stepping at code 2.
+
+Next, the states of the three bits were each taken from a 300 ns transient
+from a kept code-0 state with the bit stepping at 1 ns. That gave the figures
+of the ramp-per-point runs at the five corners, but with the planted fault
+``crossed_lsb.patch`` at slow_hot Newton at code 2 fell back to the
+transient operating point, and code 2 read 5.480 dB against 5.639 dB from
+its own ramp (``ac``, slow_hot, fault applied, each way). The bit states now
+come from ramps, which gives 5.639 dB there with no fallback.
+
+Every run now takes one ramp at code 0 and keeps that code-0 state, and no
+state starts from another code's:
+
+* a new itune (a trim step) comes from a 300 ns transient from the code-0
+  state, with itune moving over 20 ns, and becomes the code-0 state,
+* codes 1, 2 and 4 come from their own ramps, and each end is kept as that
+  bit's state,
+* every other code takes the code-0 state plus the change that each of its
+  bits made in its own state, since a bit moves only its own segments and
+  receiver. A code with a bit that has no state yet (code 7 alone, as in
+  ``power``) takes a ramp of its own.
+
+Two costs of the old ramp went too. The dead state is all zeros at code 0,
+so that ramp starts from it without solving it (``uic``), where solving it
+took dynamic gmin stepping and about 5 s. The control loops over the 235 guesses
+took about 1.5 s a pass while the plots of earlier analyses were kept, and
+0.05 s in the constants plot, so they now run there and the other plots are
+destroyed.
+
+Newton still needs dynamic gmin stepping after some ramps and sums at tt,
+slow_hot and fast_hot, as it did after the ramps before. It converges every
+time, and no run took true gmin stepping or the transient fallback. Every
+figure of ``ac`` agrees with the ramp-per-point runs at the five corners
+within 0.001 dB, 0.001 degree and 0.0001 %. The largest changes are at tt,
+where the top-code boost reads 12.794 dB against 12.793 dB and the largest
+step error 0.1247 dB against 0.1237 dB. The supply gains of every code of
+``psrr`` at two mismatch samples agree within 0.0001 dB. The figures of
+``cmfb``, ``noise``, ``power``, ``code_step``, ``thd`` and ``vce`` are the
+same at tt and at slow_hot or fast_cold, and the benches that take code 7
+alone reach it by its own ramp, as before. ``model`` moves within Newton's
+tolerance (model boosts by 0.001 dB, the eye by 0.02 %). The CPU time of
+``ac`` fell from 239 to 77 s at tt and from 249 to 92 s at slow_hot, and
+that of ``psrr`` from 220 to 75 s a sample (``signoff sim``, two runs at a
+time on a shared machine).
+
+1.11 Fixed time steps of the transient benches
+----------------------------------------------
+``overload`` held its transient to 10 ps steps over 350 ns and ``thd`` to
+10 ps over 380 ns, about 400 s of CPU time a corner each, and ``startup`` to
+1 ns over the 22 us of its four scenarios. Both 10 ps benches now take 20 ps
+steps, which still give 125 points a period at 400 MHz and 1000 at 50 MHz.
+The burst of ``overload`` starts at 90 ns instead of 150 ns, and both of its
+windows moved with it (40 ns before the burst, and 50 ns from 130 ns after
+its end). ``startup`` keeps its events and the 3 us after the last one,
+which must exceed the 2 us limit, and takes steps of up to 5 ns. THD reads
+the same -65.925 dBc at tt and -49.037 dBc at fast_cold. The gain error
+after overload reads 0.101 dB against 0.095 dB at tt and 0.482 dB against
+0.477 dB at fast_cold. The settling reads 100.0 ns against 100.7 ns at tt
+and 99.6 ns against 100.4 ns at slow_hot, each scenario within 1.1 ns. The
+CPU time at tt fell from 529 to 165 s (``overload``), from 404 to 157 s
+(``thd``) and from 285 to 112 s (``startup``), with the operating points of
+1.10. ``code_step`` was tried with 100 ps steps and its code step 100 ns
+earlier, and its common-mode move read 27.5 mV against 28.8 mV, so its
+transient was left as it was.
+
 2. Transfer function
 ====================
 

@@ -23,15 +23,11 @@ vb2 sb2 0 {vdig*b2}
 .control
 set num_threads=1
 let f0 = @F0@
+set op_itune = @ITUNE@
 let sel = 0
 
 while sel < 8
-  let bit0 = sel % 2
-  let bit1 = floor(sel / 2) % 2
-  let bit2 = floor(sel / 4)
-  alterparam b0 = $&bit0
-  alterparam b1 = $&bit1
-  alterparam b2 = $&bit2
+  set op_code = $&sel
   .include @REPO@/benches/powerup.sp
   ac dec 100 1e6 2e9
   let h = v(outp) - v(outn)

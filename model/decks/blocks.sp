@@ -73,6 +73,7 @@ vt34n  t34n  0 dc 0 ac {-0.5 * drive34}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set op_itune = @ITUNE@
 @RUNS@
 .endc
 .end
