@@ -21,13 +21,11 @@ set num_threads=1
 .include ../trim.sp
 
 * code 7, then the signal
-alterparam b0 = 1
-alterparam b1 = 1
-alterparam b2 = 1
+set op_code = 7
 .include ../powerup.sp
 alterparam amp = 1
 reset
-tran 10p 420n 0 10p
+tran 20p 420n 0 20p
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
