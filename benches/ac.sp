@@ -20,6 +20,7 @@ vb2 sb2 0 {vdig*b2}
 set num_threads=1
 let boost = vector(8)
 let phase = vector(8)
+let level_1g25 = vector(8)
 let sel = 0
 let vds_min = 10
 .include trim.sp
@@ -33,7 +34,9 @@ while sel < 8
   meas ac gain_dc find vdb(h) at=1e6
   meas ac gain_f0 find vdb(h) at=$&f0
   meas ac phase_400 find vp(h) at=400e6
+  meas ac gain_1g25 find vdb(h) at=1.25e9
   let boost[$&sel] = gain_f0 - gain_dc
+  let level_1g25[$&sel] = gain_1g25 - gain_dc
   let phase[$&sel] = phase_400 * 180 / pi
   let sel[0] = sel + 1
 end
@@ -85,5 +88,9 @@ let boost_c5_db = boost[5]
 let boost_c6_db = boost[6]
 let boost_c7_db = boost[7]
 print boost_c0_db boost_c1_db boost_c2_db boost_c3_db boost_c4_db boost_c5_db boost_c6_db boost_c7_db
+
+* code-0 level above the band, over the DC gain
+let code0_1g25_db = level_1g25[0]
+print code0_1g25_db
 .endc
 .end
