@@ -39,6 +39,10 @@ EDGE             = 100e-12      # s
 IREF             = 50e-6        # A
 ITUNE_DEFAULT_UA = 50.0
 SUPPLY_RAMP      = 100e-9       # s
+SLOW_RAMPS       = {"ramp_1us": 1e-6, "ramp_10us": 10e-6}   # s
+RAMP_SETTLE      = 1e-6         # s, run on after a slow ramp ends
+RAMP_STEPS       = 1000         # largest step of a slow ramp is its length over this,
+RAMP_STEP_MAX    = 2e-9         # s, and at most this
 BIAS_RAMP        = 100e-9       # s
 SETTLE           = 500e-9       # s, power-up before a signal scenario (start-up settles within 100 ns of the ramp)
 
@@ -305,7 +309,7 @@ def scenarios(vdd, vdig, itune):
     steady = dict(supply=ramp, vsup=f"dc {vdd:.6g}",
                   itune=f"dc {itune:.6g}", iref=f"dc {IREF:.6g}",
                   inp=level, inn=level, inp_ac="dc 0", inn_ac="dc 0", code=f"dc {vdig:.6g}")
-    return {
+    table = {
         "ramp":        dict(steady, stop=2e-6, step=1e-9),
         "late_bias":   dict(steady, itune=step_on(2e-6, itune, BIAS_RAMP),
                             iref=step_on(2e-6, IREF, BIAS_RAMP), stop=4e-6, step=1e-9),
@@ -321,6 +325,17 @@ def scenarios(vdd, vdig, itune):
                             inn_ac=sine(-SIGNAL_PEAK, 400e6, SETTLE),
                             stop=SETTLE + 300e-9, step=50e-12),
     }
+
+    # Slow supply ramps: the step follows the ramp, and the run stops once the
+    # circuit has settled after it. At slow_hot the nodes ring for about 1 us
+    # near 1.3 V of supply, and with 5 ns steps the run stopped there on a
+    # timestep too small, with or without the collector clamps.
+    for name, length in SLOW_RAMPS.items():
+        level = pwl(0, 0, length, VCM)
+        table[name] = dict(steady, supply=pwl(0, 0, length, vdd), inp=level, inn=level,
+                           stop=length + RAMP_SETTLE,
+                           step=min(length / RAMP_STEPS, RAMP_STEP_MAX))
+    return table
 
 
 def deck(name, stimulus, files, temp, nodes, raw):

@@ -322,11 +322,122 @@ arrive late. The attempts, each a ``vce`` run of the four bias scenarios:
    change alone). Both were taken back.
 
 Attempts 2 to 5 were runs on copies of the cell or were taken back; the
-cell is as after attempt 1. With the core extracted, itune arriving first
-gives 1.51 V at tt (OTA11's VO pairs, ``vce``, tt), and the case stays open
-with the worst corner of the sign-off run in ``signoff/pending``. V1
-carries the input unit, whose base is driven from the start, so it lags V2,
-and a clamp between V2 and V1 would act under overload too.
+bias cell is as after attempt 1. Each of them moved the peak to another
+scenario, so the next attempts bound the collector nodes by structure
+instead, whatever arrives first (4.4). The sign-off run before them gave
+1.81 V at slow_hot (``ramp``, OTA11's VO pairs at 121.6 ns, V1 at 1.82 V
+with VO at 0.67 V), 1.69 V at fast_cold, 1.59 V at slow_cold and 1.51 V at
+tt. The figures below are ``vce`` runs on the schematic with the core
+extracted:
+
+6. Clamps on V1 and V2 only, the level shift of each reference a fixed
+   current from an iref PMOS line. While VO was still below one VGS, the
+   shift held the reference near 0.7 V and V1 rose to the reference plus
+   one VSG before the pull-down took the load current: 1.58 V in ``ramp``
+   at slow_hot with a 2 um sense PMOS and a 20 um pull-down, 1.59 V (and
+   1.62 V in ``itune_first``) with 8 um, 40 um and a 0.45 V shift
+   (itune 136.65 uA).
+7. The shift current a copy of the follower current, so it vanishes with
+   the base node: 1.24 V in ``ramp`` and 1.27 V in ``itune_first`` at
+   slow_hot. At fast_cold the V2 clamp then held V2 near a lagging V1 while
+   VO ran on, and OTA34's V2 pairs reached 1.67 V (``ramp``, 97.9 ns); the
+   new 10 us ramp stopped at slow_hot on a timestep too small at 6.65 us.
+   Clamps on VO against V2 and the inputs cured both (fast_cold ``ramp``
+   1.12 V, slow_hot ``ramp_10us`` 0.97 V).
+8. The references released without iref (a 500 kOhm pull-up in place of
+   the keeper), to stop a ring of the three clamps that oscillates while
+   only itune flows. At fast_cold V1 then reached 2.03 V in
+   ``itune_first``: the 1 MOhm across the bench's iref source still feeds
+   about 2.7 uA, vcm and the loads come partly up, and nothing held V1.
+   Taken back.
+9. The capacitor from each node to its pull-down gate raised from 60 to
+   150 fF. During the 100 ns ramp at slow_cold VO rose from 0.57 to 1.64 V
+   within 5 ns while V2 fell to 0.82 V, faster than the sense current
+   charges the pull-down gate, and OTA34's V2 pairs saw 1.61 V (``ramp``,
+   122 ns). With 150 fF the edge alone turns the pull-down on: 1.22 V at
+   slow_cold, 1.10 V at fast_cold and 1.15 V at slow_hot in ``ramp``, and
+   the ring of attempt 8 no longer forms (``itune_first`` at fast_cold
+   1.13 V in 58 s of CPU; the ``ramp`` and ``itune_first`` decks of these
+   runs repeated with the new cell).
+
+The table below gives the largest VCE of each scenario after attempt 9
+(``vce``, schematic with the core extracted, itune from the bench's trim).
+Every figure meets the 1.5 V of ``vce_max``. The 10 us ramp at tt and
+slow_cold ran with 10 ns steps, the others with 2 ns (``benches/vce.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scenario (V)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+   * - ramp
+     - 1.054
+     - 1.255
+     - 1.147
+     - 1.105
+     - 1.014
+   * - late_bias
+     - 0.912
+     - 1.126
+     - 1.254
+     - 0.889
+     - 0.756
+   * - itune_first
+     - 0.983
+     - 1.358
+     - 1.337
+     - 1.098
+     - 1.029
+   * - iref_first
+     - 1.006
+     - 1.097
+     - 1.040
+     - 0.985
+     - 0.940
+   * - code_step
+     - 1.046
+     - 1.195
+     - 1.156
+     - 1.032
+     - 0.990
+   * - hf400
+     - 1.056
+     - 1.235
+     - 1.149
+     - 1.071
+     - 1.005
+   * - ramp_1us
+     - 1.061
+     - 1.206
+     - 1.406
+     - 1.137
+     - 0.961
+   * - ramp_10us
+     - 1.089
+     - 1.208
+     - 1.364
+     - 1.152
+     - 0.977
+   * - itune (uA)
+     - 64.8
+     - 119.1
+     - 200.0
+     - 33.3
+     - 50.0
+
+The clamps add about 57 fF to each side of V1, V2 and VO (4.4), and the
+trim answers with more current: 64.8 uA at tt against 50.8 uA before, and
+at slow_hot the trim ends at its 200 uA limit with the pole at 386.8 MHz
+(136.65 uA and 400 MHz before). The filter rows move with them (4.5).
+The scenarios take 521 to 739 s of CPU a corner at tt, slow_cold, fast_cold
+and fast_hot, and about 890 s at slow_hot, where the 10 us ramp alone takes
+290 s: near 1.3 V of supply the nodes ring for about 1 us, with or without
+the clamps. The trim comes on top (about 500 s at slow_hot, whose search
+ends at the limit).
 
 4.2 CMFB sense collectors at 1.6 V
 ----------------------------------
@@ -345,6 +456,201 @@ hold is gone. Each of V1, V2 and VO leans on a vdd divider (vrest, 0.58 vdd)
 through 200 kOhm of rhigh, so before either current arrives every node sits
 near vrest and no junction is driven. At 5 uS a side the resistors leave Q
 unchanged.
+
+4.4 Collector clamps (tried, not in the cells)
+----------------------------------------------
+A conducting pair's VCE is its collector node less its base node plus one
+VBE, and a pair whose base is below one VBE has its emitter at ground, so
+its VCE is the whole collector node. The clamps of attempts 6 to 10 gave
+every side of V1, V2 and VO a clamp cell that pulls it down once it rises
+about 0.4 V above the base node of any pair whose collector it carries.
+They bound VCE at every corner but moved the transfer function (4.5), so
+they are not in the committed cells, and the cell files and their block
+bench were not kept. The table below lists the clamps, one a node side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Collector node
+     - Base nodes watched
+     - Pairs
+   * - v1p, v1n
+     - vop, inn (von, inp)
+     - OTA11's VO group, input unit
+   * - v2p, v2n
+     - v1n, vop (v1p, von)
+     - OTA22's V1 and VO groups
+   * - vop, von
+     - v2n, inp (v2p, inn)
+     - OTA34's V2 group, DAC signal pairs
+
+Each base node had one reference cell: a wide NMOS (10 um / 0.5 um)
+follower and a copy of its current through 45 kOhm, so the reference sits
+one VGS below the base node and 0.45 V up. The sense PMOS of a clamp, gate on
+the reference and source on the collector node, conducts once the node is
+one VSG above the reference. The PMOS VSG and the NMOS VGS move together
+over the corners, so the threshold stays near 0.35 to 0.45 V at every
+corner, where a diode drop would leave 0.75 to 0.9 V at the cold corners.
+The sense current (an 8 um / 1 um hv PMOS) into 200 kOhm of rhigh drives a
+40 um / 0.5 um hv NMOS pull-down. With the base node
+below one VGS the follower is off, its current copy and the shift are gone,
+and the node is held near one VSG above ground. A 150 fF capacitor from the
+node to the pull-down gate turns the pull-down on with a fast edge (4.1,
+attempt 9). The references draw 20 uA each from vnb (160 uA in all).
+
+A block bench ran one clamp and its two references on the bias cell, and
+its figures (five corners, itune 20 to 200 uA, schematic) do not depend on
+itune. The table below gives them; the differences are collector node less
+base node, with the base at 1.45 V unless stated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+     - fast_hot
+     - Limit
+   * - current at 0.10 V (uA)
+     - 0.005
+     - 0.000
+     - 0.028
+     - 0.001
+     - 0.051
+     - 1
+   * - current at 0.32 V (uA)
+     - 0.84
+     - 0.12
+     - 1.62
+     - 0.39
+     - 3.41
+     - 5
+   * - difference at 10 uA (V)
+     - 0.386
+     - 0.445
+     - 0.352
+     - 0.416
+     - 0.337
+     - 0.30 to 0.60
+   * - difference at 1 mA (V)
+     - 0.529
+     - 0.575
+     - 0.507
+     - 0.553
+     - 0.506
+     - 0.30 to 0.60
+   * - node at 1 mA, base at 0.6 V (V)
+     - 1.18
+     - 1.23
+     - 1.27
+     - 1.10
+     - 1.15
+     - 1.40
+   * - capacitance on the node at 400 MHz (fF)
+     - 45.9
+     - 45.5
+     - 46.0
+     - 46.9
+     - 46.6
+     - 60
+   * - capacitance on a base node (fF)
+     - 10.6
+     - 10.3
+     - 10.7
+     - 10.5
+     - 11.0
+     - 15
+
+The 1 mA holds keep VCE = hold + VBE at or under 1.45 V at slow_cold and
+1.3 V at the hot corners. At full scale the largest difference across a
+clamp in the biquad is 0.01 V (``vce`` ``hf400``, slow_hot), where the
+clamp draws nanoamperes, against 113 uA of signal current on a V1 side.
+With 1 Vppd held at 400 MHz and code 7 (the ``hf400`` deck at five times
+the amplitude, slow_hot, itune 200 uA) VO rises 0.32 V above V2, and no
+pull-down gate rises above 85 mV, so the sense current stays under 0.5 uA.
+At the hot corners the onset sits only 0.02 to 0.03 V above that
+difference.
+
+4.5 Clamps move the transfer function (open)
+--------------------------------------------
+With the clamps in, the code-0 response at the pole frequency falls by
+about 1.1 dB, the trim needs more current and slow_hot runs out of it. The
+table below compares ``ac`` before (commit e3d0c4f) and after (the clamps
+of 4.4), schematic with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow_hot before
+     - slow_hot after
+     - Limit
+   * - itune after trim (uA)
+     - 50.8
+     - 64.8
+     - 136.7
+     - 200.0
+     - 20 to 200
+   * - pole frequency error (%)
+     - 0.03
+     - 0.38
+     - 0.31
+     - 3.31
+     - 5
+   * - top-code boost (dB)
+     - 12.79
+     - 12.56
+     - 12.37
+     - 12.08
+     - 12
+   * - code-0 boost (dB)
+     - -0.05
+     - -1.12
+     - -0.14
+     - -1.26
+     -
+   * - boost steps against the transfer function (dB)
+     - 0.12
+     - 1.12
+     - 0.30
+     - 1.26
+     - 1 at tt, 1.5
+   * - phase spread (deg)
+     - 5.9
+     - 5.0
+     - 6.2
+     - 4.8
+     - 10
+   * - smallest tail VDS (V)
+     - 0.49
+     - 0.44
+     - 0.24
+     - 0.17
+     - 0.2
+
+The boost steps at tt (1.12 dB against 1 dB) and the tail headroom at
+slow_hot (0.17 V against 0.2 V, at the 200 uA trim) are missed. The same
+run at tt with the references in and the six clamps taken out gives
+itune 52.7 uA, a code-0 boost of +0.04 dB and boost steps within 0.22 dB,
+so the cause is on the collector side of the clamps, not the followers on
+the base nodes. The gate of each sense PMOS sits on a reference node behind
+45 kOhm, which two clamps share (gop feeds the clamps of v1p and v2p), so
+the sense PMOS capacitances couple the collector nodes of different
+integrators to one another, and each node carries the 150 fF capacitor in
+series with the pull-down gate. Two changes were run at tt on copies of the cells (``ac``, tt, no ``vce``
+run yet). A 200 fF capacitor from each reference node to ground brings the
+code-0 boost back to +0.02 dB (boost steps within 0.43 dB, top-code boost
+13.10 dB, phase spread 5.4 deg) but the trim still ends at 63.9 uA. A 2 um
+sense PMOS with a 20 um pull-down and 75 fF gives -0.32 dB at code 0,
+0.32 dB of boost steps, a phase spread of 7.6 deg and 62.9 uA. The coupling
+through the shared reference nodes is therefore the loss of Q, and the
+rise of the trim comes from the collector side of the clamps in either
+size. A reference capacitor also slows the reference, so the ``vce`` runs
+must be repeated with it.
 
 5. Block runs
 =============

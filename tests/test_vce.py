@@ -190,11 +190,12 @@ def test_known_vce(bench):
     assert values.pop("vce_devices") == 1
     assert set(values) == {f"vce_{name}_v" for name in
                            ("ramp", "late_bias", "itune_first", "iref_first",
-                            "code_step", "hf400", "max")}
+                            "code_step", "hf400", "ramp_1us", "ramp_10us", "max")}
     for name, value in values.items():
         assert value == pytest.approx(0.9, abs=1e-3), name
     assert "xdut.xheld.xq" in worst_line(result)
-    for name in ("ramp", "late_bias", "itune_first", "iref_first", "code_step", "hf400"):
+    for name in ("ramp", "late_bias", "itune_first", "iref_first", "code_step", "hf400",
+                 "ramp_1us", "ramp_10us"):
         line = next(line for line in result.stdout.splitlines()
                     if line.startswith(f"scenario {name} "))
         assert "cpu" in line and "=" not in line
@@ -226,13 +227,34 @@ def test_bench_stimuli(bench):
               "xdut.xref.xq": (50e-6 + 2.75 / 1e6) / shunt,
               "xdut.xcode.xq": 1.32 / 2}
     signal = {"ramp": False, "late_bias": False, "itune_first": False,
-              "iref_first": False, "code_step": True, "hf400": True}
+              "iref_first": False, "code_step": True, "hf400": True,
+              "ramp_1us": False, "ramp_10us": False}
     for scenario, driven in signal.items():
         expected = dict(steady)
         expected["xdut.xdiff.xq"] = 0.1 if driven else 0.0
         expected["xdut.xinput.xq"] = 1.45 + (0.05 if driven else 0.0)
         for device, value in expected.items():
             assert rows[device][scenario] == pytest.approx(value, abs=1e-3), (device, scenario)
+
+
+@pytest.mark.parametrize("name, length, step", [("ramp_1us", 1e-6, 1e-9),
+                                               ("ramp_10us", 10e-6, 2e-9)])
+def test_slow_ramp_timing(name, length, step):
+    stimulus = vce.scenarios(2.5, 1.2, 50e-6)[name]
+    assert stimulus["supply"] == f"pwl(0 0 {length:g} 2.5)"
+    assert stimulus["inp"] == stimulus["inn"] == f"pwl(0 0 {length:g} 1.45)"
+    assert stimulus["step"] == pytest.approx(step)
+    assert stimulus["stop"] == pytest.approx(length + 1e-6)
+
+
+def test_slow_ramps_reach_full_supply(bench):
+    """A device across the supply reads the full supply at the end of each slow ramp."""
+    result = run(bench, CASES / "vce_probes.sp", "--scenarios", "ramp_1us,ramp_10us")
+    figures(result)
+    rows = table(Path(bench["SIGNOFF_DIR"]))
+    for name in ("ramp_1us", "ramp_10us"):
+        assert rows["xdut.xsupply.xq"][name] == pytest.approx(2.5, abs=1e-3)
+        assert rows["xdut.xinput.xq"][name] == pytest.approx(1.45, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
