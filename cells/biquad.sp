@@ -58,4 +58,9 @@ xwop   vop  vss  cparasitic c=10f            $ VO from the core to the DAC, OTA1
 xwon   von  vss  cparasitic c=10f
 xwvt   vtn  vss  cparasitic c=50f
 xwvp   vpb  vdd  cparasitic c=50f
+
+* output offset loop, senses the outputs and trims V1
+* It stands last, so the mismatch draws of the other devices keep their
+* order and each sample compares with the same sample without it.
+xofs   outp outn v1p v1n vcm vnb vdd vss  offset_loop
 .ends biquad_core

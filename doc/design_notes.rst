@@ -334,3 +334,116 @@ circuit has its one state.
 With all three loops opened at once the V1 loop gain rose from -0.3 dB at
 10 kHz to +19 dB at 1 MHz, because the other two open loops coupled back into
 V1. The bench now opens one loop at a time and keeps the others closed.
+
+7. Output offset
+================
+
+The differential output offset is judged by ``offset``: both inputs at the
+same 1.45 V level, code 7, itune 51 uA (the tt trim), one operating point a
+sample of a 20-sample fixed-seed mismatch run at tt, schematic with the
+drawn core extracted. The bench also prints the differential DC of V1, V2
+and VO, the buffer's share (output less VO) and the input of the trim pair.
+
+7.1 Output offset of 8.2 mV
+---------------------------
+Without a loop the output offset was 4.4 mV rms and 8.2 mV worst (sample 19)
+against a DC output of 18 mVppd at full scale, 51 mV rms and 95 mV worst
+referred to the input through A = 0.086 (``offset``, tt, 20 samples, commit
+e3d0c4f cells). VO carried 2.3 mV rms and the buffer 3.6 mV rms. Scratch
+copies of the same decks, with the kit's mismatch switched on for one group
+of devices at a time (``mm_ok``, samples 1 to 6), gave these shares:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch
+     - At VO (mV rms)
+     - At the output (mV rms)
+   * - output followers XQfp, XQfn
+     - 0.00
+     - 3.70
+   * - OTA11 VO group (four unit pairs)
+     - 2.20
+     - 2.20
+   * - OTA11 PMOS loads
+     - 0.99
+     - 0.98
+   * - OTA11 input unit
+     - 0.38
+     - 0.38
+   * - V1 common-mode loop
+     - 0.00
+     - 0.00
+   * - OTA22, OTA34, DAC, bias, V2 loop, rest resistors
+     - 0.03
+     - 0.03
+
+Only OTA11 reaches VO at DC, since the V1 integrator forces
+A gm vin - gm VO plus its own offset current to zero, and the V2 and VO
+offsets move V1 and V2 instead. The VO clamps and the follower sinks add
+little: the followers alone give 3.7 mV against 3.6 mV for the whole buffer.
+The cause is the kit's HBT mismatch, which draws the emitter area of every
+npn13G2 with 10 % sigma whatever Nx is, so two devices differ in VBE by
+3.7 mV sigma. A larger follower does not help, and 16 followers a side in
+parallel would still leave 0.9 mV at 16 times the base load on VO.
+
+The fix is ``offset_loop``. A PMOS pair of 160 um / 8 um (0.18 mV sigma
+by the kit's 4.5 mV um) senses outp - outn behind 100 kOhm, with a long NMOS
+mirror whose gm is a fifth of the pair's, and a Miller integrator of 5 pF
+drives an NMOS trim pair between v1p and v1n. Its two 22 uA tails come from
+vnb and the degeneration sits between the sources, so the trim reaches
++-44 uA of V1 current (16 mV of VO at tt) at 0.6 V of input and draws no DC
+through the resistor. PMOS sources of twice the bias diode return the tail
+current, and V1 sits 8 mV higher than without the loop (tt). The loop
+crosses at 4.9 kHz with 88 degrees of phase margin (tt, scratch copy of the
+operating point with a test source in series with the reference filter).
+With it the output offset is 0.16 mV rms and 0.26 mV worst (sample 15),
+1.8 mV rms and 3.1 mV worst referred to the input (``offset``, tt,
+20 samples), and the trim input spans -0.28 to +0.37 V of its 0.6 V. The loop passes no DC signal: the
+equalizer is a high-pass of about 5 kHz ahead of its transfer function.
+The loop's instance stands last in ``biquad_core``: the kit draws mismatch
+in netlist order, so every other device keeps its draw and a sample of any
+bench compares with the same sample without the loop.
+
+7.2 Newton fails from a dead offset loop
+----------------------------------------
+With the first loop, whose mirror and pair run at 0.27 uA a side, the power-up
+ramp ended with the mirror still off (dio at 0.16 V against 0.95 V), the
+sense gates 0.5 V high behind 200 kOhm, and the integrator 0.4 V from its
+settled level. At slow_hot, code 0 and itune 105 uA (the second trim step of
+``ac``) Newton, gmin and source stepping failed, the transient fallback
+returned a state with the loop unsettled, and the trim ended at 184 uA with a
+top boost of 11.98 dB (``ac``, slow_hot). Scratch runs of that point showed
+that Newton converges when the bias of the loop is near its settled state,
+even with the integrator 0.35 V off, and fails while the mirror is off. The
+supply ramp now lifts dio through 0.7 pF to vdd, the sense resistors are
+100 kOhm (0.4 us with the gate capacitance, bulk on vdd), and each trim-gate
+filter section is 100 kOhm and 0.5 pF. A kick of 1.35 pF overshot to 1.15 V
+at slow_hot and failed the same way, so the kick is sized for dio near
+0.9 V at the end of the ramp. Newton then converges without the transient
+fallback at code 0 and 7 at every corner (scratch copies of the power-up and
+operating point at itune 26 to 140 uA), in every operating point of ``ac``
+at tt and slow_hot and in every sample of ``offset``. Without mismatch the
+output offset is below 1 uV at every corner.
+
+7.3 Supply rejection 14 dB lower through the integrator
+-------------------------------------------------------
+The sense pair's drains carry the supply at 100 MHz, since its gates and
+bulk follow vdd there: n1 moved by 1.3 V and the integrator output by
+2.0 V for 1 V on the supply, and a single 100 kOhm, 0.5 pF section left
+52 mV on the trim gate. Mismatch sample 2 then gave 58.3 dB of supply
+rejection against 72.6 dB without the loop, and sample 1 61.1 dB against
+66.1 dB (``psrr``, tt). Each trim gate now has two sections, 1000 times
+down at 100 MHz, and sample 1 gives 65.5 dB and sample 2 75.8 dB (``psrr``,
+tt, two samples). The other 18 samples have not been run with the loop.
+
+7.4 Top boost 0.1 dB lower from the loop's load (open)
+------------------------------------------------------
+The first trim pair (16 um / 2 um) with its PMOS sources added about 20 fF to
+each V1 side, 2 % of C1, so Q fell by 1 % and the top boost by 0.10 dB
+(12.70 dB against 12.79 dB, ``ac``, tt). The trim pair is now 4 um / 1 um,
+which leaves the sources and the 100 kOhm sense resistors on the outputs:
+the top boost is 12.72 dB at tt and 12.31 dB at slow_hot (``ac``), against
+12.79 dB from the same bench at tt without the loop and 12.37 dB at slow_hot
+in the sign-off run of commit c924622. C1 has not been trimmed for the
+sources' 10 fF a side.
