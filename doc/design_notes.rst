@@ -450,3 +450,15 @@ the top boost is 12.72 dB at tt and 12.31 dB at slow_hot (``ac``), against
 12.79 dB from the same bench at tt without the loop and 12.37 dB at slow_hot
 in the sign-off run of commit c924622. C1 has not been trimmed for the
 sources' 10 fF a side.
+
+7.5 Common-mode settling after power-up 439 ns (open)
+-----------------------------------------------------
+With the loop the common modes of V1, V2, VO and the output settle within
+10 mV 439 ns after the supply ramp at tt, against 101 ns without it
+(``startup``, tt; 344, 329 and 26 ns in the late-current scenarios). The
+limit is 2000 ns. At the end of the ramp the integrator still holds the trim
+pair steered to one side, whose tail then sits near 50 mV of VDS (0.05 V at
+slow_hot, code 0) and carries a third of its current, so the V1 load
+current differs from the trim current until the loop settles. A single tail
+under a plain pair would keep that current constant; it has not been tried.
+The other corners have not been run.
