@@ -459,6 +459,8 @@ With the loop the common modes of V1, V2, VO and the output settle within
 limit is 2000 ns. At the end of the ramp the integrator still holds the trim
 pair steered to one side, whose tail then sits near 50 mV of VDS (0.05 V at
 slow_hot, code 0) and carries a third of its current, so the V1 load
-current differs from the trim current until the loop settles. A single tail
-under a plain pair would keep that current constant; it has not been tried.
-The other corners have not been run.
+current differs from the trim current until the loop settles. A single
+44 uA tail under a plain pair keeps that current constant, but Newton then
+failed again at slow_hot, code 0, itune 105 uA (scratch copy of the power-up
+and operating point), so it was taken back before ``startup`` finished. The
+other corners have not been run.
