@@ -398,8 +398,10 @@ current, and V1 sits 8 mV higher than without the loop (tt). The loop
 crosses at 4.9 kHz with 88 degrees of phase margin at tt, 2.7 kHz at
 slow_hot and 8.9 kHz at fast_cold with at least 86 degrees (scratch copies of
 the operating point at code 7 with a test source in series with the
-reference filter). The output noise at tt is 360 uV rms (``noise``), as
-without the loop.
+reference filter). At tt the output noise is 360 uV rms (``noise``), THD
+-66.2 dBc (``thd``) and the least CMFB phase margin 72.6 degrees (``cmfb``),
+as without the loop, and the supply power 9.93 mW against 9.69 mW
+(``power``).
 With it the output offset is 0.16 mV rms and 0.26 mV worst (sample 15),
 1.8 mV rms and 3.1 mV worst referred to the input (``offset``, tt,
 20 samples), and the trim input spans -0.28 to +0.37 V of its 0.6 V. The loop passes no DC signal: the
