@@ -573,8 +573,8 @@ pull-down gate rises above 85 mV, so the sense current stays under 0.5 uA.
 At the hot corners the onset sits only 0.02 to 0.03 V above that
 difference.
 
-4.5 Clamps move the transfer function (open)
---------------------------------------------
+4.5 Clamps move the transfer function
+-------------------------------------
 With the clamps in, the code-0 response at the pole frequency falls by
 about 1.1 dB, the trim needs more current and slow_hot runs out of it. The
 table below compares ``ac`` before (commit e3d0c4f) and after (the clamps
@@ -651,6 +651,29 @@ through the shared reference nodes is therefore the loss of Q, and the
 rise of the trim comes from the collector side of the clamps in either
 size. A reference capacitor also slows the reference, so the ``vce`` runs
 must be repeated with it.
+
+Attempt 10 took both changes together: a 200 fF capacitor (cap_cmim,
+11.5 um square) on every reference node and 2 um / 1 um sense PMOS devices,
+with the 40 um pull-down and its 150 fF kept for the fast edge of attempt 9
+(``ac`` at tt and slow_hot, copies of the cells, no ``vce`` run). At tt the
+trim ended at 60.5 uA with the code-0 boost at +0.08 dB and the boost steps
+within 0.36 dB, which meets every ``ac`` row. At slow_hot the trim still ran
+to its 200 uA end with the pole 2.3 % low, and the smallest tail VDS was
+0.171 V against the 0.2 V of ``tail_headroom``.
+
+The analysis of why the collector nodes cannot be bounded this way within
+the tune range: gm = 1/(R + re) is close to 1/R at slow_hot, where the trim
+before the clamps sat at 136.7 uA and the 200 uA pin end gives only about
+5 % more gm. Every femtofarad on V1, V2 and VO must be paid for in gm, and a
+clamp strong enough to hold 1.3 mA within 5 ns (attempt 9) carries a
+pull-down and a coupling capacitor of about 40 to 60 fF on each node side,
+4 to 6 % of V1 and V2 and 15 to 20 % of VO. So the slow_hot trim reaches
+the pin end and the tails lose their headroom, whichever of the sizes above
+is taken. A clamp with under about 15 fF a node side, or C1 and C2 reduced
+by what the clamps add (C2 is in the drawn core, so that needs its layout
+redrawn), would be needed. The clamps were therefore taken out of the cells
+again, and the row ``vce_max`` stays open with the best figure of the
+sign-off run in ``signoff/pending``.
 
 5. Block runs
 =============

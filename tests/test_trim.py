@@ -5,6 +5,7 @@
 import os
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -14,8 +15,9 @@ KIT = "ihp-sg13g2"
 SECTIONS = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
             ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
             ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-CELLS = ["bias", "buffer", "cmfb", "code_in", "unit_half", "unit_input",
-         "unit_lsb", "unit_pair", "unit_quarter", "biquad"]
+# the leaf cells of the sign-off, the drawn core aside, then the top
+LIBRARY = tomllib.loads((REPO / "signoff" / "boost_biquad.toml").read_text())["library"]["cells"]
+CELLS = [cell for cell in LIBRARY if cell != "ota34_core"] + ["biquad"]
 # The drawn core as extracted (make layout), as signoff simulates it: the
 # operating-point guesses of benches/nodesets.sp name its nets that way.
 CORE = REPO / "build" / "extracted" / "ota34_core.selft.spice"
