@@ -16,11 +16,30 @@ numerator:
    H(s) = (A w0^2 - K s^2) / (s^2 + s w0 + w0^2),   w0 = gm / C
 
 On the jw axis the numerator is real and positive, so the boost changes the
-gain at f0 and leaves its phase at -90 degrees. The boost at f0 over the DC
-gain is 20 log10(1 + K/A), and the 3-bit code sets K/A = 3.3 code / 7. The
-DC gain A is about 0.09 (-21.3 dB at tt, ``ac`` in the sign-off run of
-section 4), so 200 mVppd at the input gives about 18 mVppd at the output at
-low frequency.
+gain at f0 and leaves its phase at -90 degrees. The boost at f0 over the
+low-frequency gain is 20 log10(1 + K/A), and the 3-bit code sets
+K/A = 3.3 code / 7. The low-frequency gain A is about 0.09 (-21.3 dB at 1 MHz
+and tt, ``ac`` in the sign-off run of section 4), so 200 mVppd at the input
+gives about 18 mVppd at the output. An offset loop (section 3.5) takes the
+DC out of the output below 2.6 to 8.4 kHz, so A holds from about 50 kHz up
+and the equalizer passes no DC.
+
+The specified H(s) is met at f0, where the rows of section 4 judge it: the
+-90 degree frequency at code 0, the boost of each code there and the phase
+at 400 MHz against code. Away from f0 the circuit is not the two-pole
+section of the formula. It has a third node (VO) and the output buffer, and
+the trim sets -90 degrees at the output, so gm/C of the loop lies 10 to
+14 % above 400 MHz. The model of section 6 gives, at every corner, a lowest
+pole pair near 600 MHz with Q of 0.9 to 1.0 and a real pole beside it
+(table in section 6), and a fit of the tt response to H(s) from 10 to
+625 MHz misses by about 2.5 dB and 33 degrees. Above about 1 GHz the code-0
+response levels off instead of falling (about -6.5 dB over the gain at
+1 MHz, ``ac`` at 1.25 GHz). The seven DAC segments that are off at code 0
+still couple the input into VO through the junction capacitances of their
+signal pairs, and against the capacitance of VO that coupling is a constant
+ratio at high frequency. The model's block run measures that leakage
+(``dac_leak_ff``), and without it the model's code-0 response keeps falling
+(section 6).
 
 The eight codes are given in the next table. The target is the
 specification's, the transistor figures are from ``ac`` at tt and the
@@ -51,7 +70,8 @@ the code pins drive the transistor code receiver directly.
      - 2.5 V, 2.25 to 2.75 V; vss is ground and substrate
    * - inp, inn
      - analog input
-     - DC coupled, common mode 1.45 V, full scale 200 mVppd
+     - common mode 1.45 V, full scale 200 mVppd; the signal path passes no
+       DC (offset loop, low corner 2.6 to 8.4 kHz)
    * - outp, outn
      - analog output
      - emitter followers, 100 fF per side
@@ -61,7 +81,12 @@ the code pins drive the transistor code receiver directly.
    * - itune
      - current input
      - 20 to 200 uA into the pin, sets every gm; the trimmed value at
-       each corner is in section 4
+       each corner is in section 4. It must follow temperature: held at its
+       27 C trim, f0 moves from +6.5 % at -20 C to -7.4 % at 85 C
+       (section 8.1). The biquad is verified at its trim at every corner
+       (26 to 140 uA); the blocks alone are verified from 20 to 50 uA at
+       every corner, and above about 100 uA several of them miss their own
+       bounds (design notes 5, listed in ``signoff/pending``)
    * - iref
      - current input
      - 50 uA into the pin, sets the fixed currents
@@ -164,6 +189,28 @@ NMOS cascode with a ground-referenced gate, so no npn13G2 sees more than
 1.5 V across collector and emitter. An active clamp holds each VO side within
 about VCM +- 0.2 V.
 
+3.5 Output offset loop
+----------------------
+
+The followers and OTA11's VO pairs alone gave 4.4 mV rms of differential
+output offset over the 20 mismatch samples at tt (8.2 mV worst), against
+about 9 mV of full-scale output. The share was found by enabling the kit's
+mismatch on one group at a time: the output followers 3.7 mV rms, OTA11's
+VO group 2.2 mV rms, OTA11's loads 1.0 mV rms and its input unit 0.4 mV rms
+(``offset`` bench on copies of the cells, samples 1 to 6). The npn13G2
+carries the same emitter-area spread whatever its size, so larger followers
+would not have removed it.
+
+A loop (``cells/offset_loop.sp``) therefore senses outp against outn
+through 100 kOhm per side with a large PMOS pair (160 um / 8 um) in weak
+inversion, integrates on 5 pF and steers up to 44 uA of differential
+current into V1 through an NMOS trim pair, which OTA11 turns into a VO shift
+of up to about 16 mV at tt. What is left is the sense pair's own offset.
+The loop crosses at 2.7 to 8.9 kHz over the corners with at least 86
+degrees of margin, and two RC sections on each trim gate keep its supply
+ripple out of V1 at 100 MHz. The offset after the loop is given in
+section 4.
+
 4. Electrical characteristics
 =============================
 
@@ -203,6 +250,12 @@ the model's figures at tt.
 .. include:: model_figures.rst
 
 ``doc/eye_model.png`` shows the eye (``doc/plots.py``, model at tt, same run).
+
+The next table gives the model's poles and the code-0 level above the band
+at every corner, beside the transistors' level from ``ac``, from the same
+run.
+
+.. include:: model_poles.rst
 
 The planted fault ``tests/faults/ota4_degeneration_doubled.patch`` halves the
 width of the degeneration resistors of OTA4's four units, in schematic and
@@ -250,8 +303,8 @@ The sweeps below are too long for the sign-off run and are make targets
 (``make f0_temp``, ``make thd_sweep`` and ``make eye_codes``, each with
 ``CORNER=``). Each table comes from one run of its target on the cells of
 commit e3d0c4f, on the schematic with the drawn core extracted. Those runs
-were made before the collector clamps and the offset loop of sections 3.5
-and 3.6 were added, and they were not repeated afterwards.
+were made before the offset loop of section 3.5 was added, and they were
+not repeated afterwards.
 
 8.1 Pole frequency against temperature
 --------------------------------------
@@ -407,6 +460,9 @@ changes and their reasons are listed in the next table.
      - no self-biased core, and tail headroom that follows VBE
    * - VO clamp
      - bounds VO and VCE on overload
+   * - output offset loop into V1
+     - the npn13G2 followers and VO pairs leave several millivolts of
+       offset, against 9 mV of full-scale output
    * - emitter followers with hv NMOS cascodes
      - every npn13G2 VCE below 1.5 V in steady state
 

@@ -216,3 +216,87 @@ model cards. The findings with a failing case are listed in the next table.
      - minor
      - Open in ``signoff/pending`` (ci_time).
      - the time of ``.ci/run`` recorded in the README
+
+3. Review of the corners, layout and model landings
+===================================================
+
+The clean-clone run of the corners landing was repeated, its netlists,
+design notes and figures were read, and four runs were made on a copy of the
+project: the whole tt response fitted to H(s), f0 at a fixed tune current
+over temperature, the output offset over the 20 mismatch samples, and a
+PRBS7 eye of the transistor biquad. The findings with a failing case are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - VCE at power-up: 1.81 V at slow_hot (``ramp``, OTA11's VO pairs with
+       V1 ahead of VO), 1.74 V and 1.61 V in the late-current scenarios,
+       1.69 V at fast_cold, 1.59 V at slow_cold, 1.51 V at tt.
+     - serious
+     - Collector clamps against the base nodes of each pair were built and
+       bound VCE at 1.41 V at every corner in every scenario, but their
+       capacitance took the slow_hot trim to the 200 uA pin end and the tail
+       headroom to 0.17 V, and at tt the boost steps to 1.12 dB. They are
+       not in the cells (design notes 4.1 attempts 6 to 10, 4.4, 4.5). Open
+       in ``signoff/pending``.
+     - ``vce`` at every corner, with supply ramps of 100 ns, 1 us and 10 us
+   * - R13
+     - The specified H(s) holds at f0 only: the model's lowest pole pair is
+       near 600 MHz with Q 0.90 to 1.01, a fit of the tt response misses by
+       2.5 dB and 33 degrees, and the code-0 response levels off at
+       -6.5 dB above 1 GHz.
+     - serious
+     - The datasheet states where H(s) holds, gives the pole pair, the real
+       pole and gm/C per corner from the model, and names the cause of the
+       floor (the off DAC segments' junction capacitance into VO, shown by
+       the model with and without the block run's leakage).
+     - ``model`` prints ``real_pole_mhz`` and ``code0_1g25_db`` with and
+       without the leakage; ``ac`` prints ``code0_1g25_db``; datasheet
+       sections 1 and 6
+   * - R14
+     - With itune held at its 27 C trim, f0 is 426.0 MHz at -20 C and
+       370.5 MHz at 85 C, and the datasheet did not say that itune must
+       follow temperature.
+     - serious
+     - Stated in the pin table, with the figures of the record.
+     - ``make f0_temp`` (datasheet section 8.1)
+   * - R15
+     - Output offset over the 20 mismatch samples at tt: 4.4 mV rms and
+       8.1 mV worst, against 8.6 mV of full-scale output.
+     - serious
+     - An offset loop senses the outputs and steers a trim current into V1
+       (design notes 7). Over the same samples the offset is 0.16 mV rms
+       and 0.26 mV worst in the offset bench's own run.
+     - ``offset`` over 20 samples at tt (row ``output_offset``, at most
+       1 mV)
+   * - M9
+     - ``.ci/run`` installed its packages into the first python3 on PATH,
+       which fails on an externally managed system Python.
+     - minor
+     - A virtual environment under build/ from ``requirements.txt``, made by
+       ``make venv`` and used by every target and by ``.ci/run``.
+     - ``.ci/run`` on a clean clone with the system's Python first on PATH
+   * - M10
+     - The pin range of itune is 20 to 200 uA, while ``make blocks`` passes
+       93 of 180 runs and fails above about 100 uA.
+     - minor
+     - The pin table gives the verified range: the blocks from 20 to 50 uA
+       at every corner, the biquad at its trim at every corner. The blocks
+       above 100 uA are not mended.
+     - ``make blocks``; open in ``signoff/pending`` (block_regions)
+   * - M11
+     - CI took 3,146 s, most of it in a 600 ns ramp before every operating
+       point.
+     - minor
+     - One ramp a run at code 0 and one for each bit, other codes and trim
+       steps from those states, shorter transient steps (design notes 1.10
+       and 1.11).
+     - the time of ``.ci/run`` recorded in the README

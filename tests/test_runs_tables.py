@@ -76,3 +76,36 @@ def test_codes_table_known_targets(tmp_path):
     assert "     - 3.300\n     - 12.67\n     - 10.50\n     - 11.20" in text
     assert "     - 0.471\n     - 3.35\n" in text
     assert "from a test run" in text
+
+
+def test_offset_rms_worst_and_input_referred(tmp_path):
+    for sample, value in ((1, 1.0), (2, -3.0), (3, 1.0)):
+        write_log(tmp_path, "offset", f"tt_sample_{sample}", f"out_diff_mv = {value}\n")
+    write_log(tmp_path, "ac", "tt", "gain_dc = -20.0\n")
+    figures = tables.offset_figures(tmp_path)
+    assert figures["rms_mv"] == pytest.approx((11 / 3) ** 0.5)
+    assert figures["worst_mv"] == 3.0 and figures["worst_place"] == "tt_sample_2"
+    assert figures["worst_mv"] / figures["gain"] == pytest.approx(30.0)
+
+
+def test_offset_worst_either_sign_order(tmp_path):
+    for sample, value in ((1, -0.2), (2, 0.5)):
+        write_log(tmp_path, "offset", f"tt_sample_{sample}", f"out_diff_mv = {value}\n")
+    write_log(tmp_path, "ac", "tt", "gain_dc = -21.3\n")
+    assert tables.offset_figures(tmp_path)["worst_place"] == "tt_sample_2"
+    write_log(tmp_path, "offset", "tt_sample_1", "out_diff_mv = -0.7\n")
+    assert tables.offset_figures(tmp_path)["worst_place"] == "tt_sample_1"
+
+
+def test_model_poles_table_every_corner(tmp_path):
+    for corner in tables.CORNERS:
+        write_log(tmp_path, "ac", corner, "itune_ua = 50.5\ncode0_1g25_db = -6.54\n")
+        write_log(tmp_path, "model", corner, "wn_mhz = 448\npole_fn_mhz = 601.2\npole_q = 0.95\n"
+                  "real_pole_mhz = 700\nbuffer_pole_mhz = 5000\ncode0_1g25_db = -6.4\n"
+                  "code0_1g25_noleak_db = -18.1\n", "command.log")
+    text = tables.model_poles(tmp_path, "a test run")
+    assert "   * - lowest pole pair (MHz)\n" + "     - 601\n" * 5 in text
+    assert "     - -6.5\n" in text and "     - -18.1\n" in text
+    (tmp_path / "spec" / "model" / "fast_hot" / "command.log").write_text("wn_mhz = 448\n")
+    with pytest.raises(runs.RunError):
+        tables.model_poles(tmp_path, "a test run")

@@ -15,6 +15,7 @@ It runs from 2.5 V (2.25 to 2.75 V) over -20 to 85 C, beside the SerDes logic.
               |     ^       C1,CMFB  ^         C2,CMFB  ^ ^          clamp
               |     +------- VO -----+--------- VO -----+ |
               +--> code_in -> ota_boost (-K vin into VO, null pairs) -+
+    offset loop: outp - outn -> integrator -> trim current into V1 (low corner 2.6 to 8.4 kHz)
     bias: itune -> every gm unit and load;  iref -> vcm (VBE + 0.6 V), buffer, code receiver
 
 Every gm is a count of one replica unit (an npn13G2 pair with rppd
@@ -64,7 +65,9 @@ The project needs `signoff`, the sign-off command installed on the chip
 machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3
 with numpy, scipy and pytest runs the measurements, the model and their tests, and
-matplotlib draws the datasheet plots.
+matplotlib draws the datasheet plots. `make venv` installs them from
+`requirements.txt` into a virtual environment under `build/`, which every
+target and `.ci/run` use; the system's Python is not changed.
 
 ## Use
 
@@ -75,6 +78,12 @@ The main bench at typical, the tests, the drawn core and the block benches:
     make layout
     make blocks
     make plots
+
+Records too long for CI, each for one corner (datasheet section 8):
+
+    make f0_temp CORNER=tt
+    make thd_sweep CORNER=fast_cold
+    make eye_codes CORNER=tt
 
 `make signoff` runs every configuration in `signoff/` as CI does, and
 `.ci/run` installs what it needs and runs both.
