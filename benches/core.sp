@@ -14,6 +14,7 @@
 .include ../cells/bias.sp
 .include ../cells/code_in.sp
 .include ../cells/buffer.sp
+.include ../cells/offset_loop.sp
 .include fixture.sp
 
 .subckt biquad_open inp inn outp outn b0 b1 b2 itune iref vdd vss inj
