@@ -96,8 +96,10 @@ the code pins drive the transistor code receiver directly.
 
 The figures in this section are design values and results of block benches
 and single ``signoff sim`` runs on the schematic from earlier sessions
-(design notes 1.3, 2.2, 2.5 and 3.1); they were not run again with commit
-c924622, whose sign-off figures are those of section 4.
+(design notes 1.3, 2.2, 2.5 and 3.1, and 7 for the offset loop); they were
+not run again for this datasheet, whose sign-off figures are those of
+section 4.
+
 3.1 Units
 ---------
 
@@ -185,8 +187,9 @@ a vdd divider at 0.58 vdd, so no collector floats towards vdd.
 ----------
 
 Each output is an npn emitter follower whose collector is fed through an hv
-NMOS cascode with a ground-referenced gate, so no npn13G2 sees more than
-1.5 V across collector and emitter. An active clamp holds each VO side within
+NMOS cascode with a ground-referenced gate, so the followers stay below
+1.5 V of VCE in steady state. During a power-up other pairs still exceed it
+(row ``vce_max``, open, section 4). An active clamp holds each VO side within
 about VCM +- 0.2 V.
 
 3.5 Output offset loop
@@ -280,7 +283,7 @@ groups share one centroid. C2 is four units in v2p, v2n, v2n, v2p order. The
 extracted wiring adds 92 fF to each VO side and 45 fF to each V2 side (an
 extraction of an earlier session, before the tails were labelled). The
 next table gives the results of ``signoff run signoff/ota34_core.toml``
-(the clean-clone CI run of commit c924622), extracted.
+(the clean-clone CI run of commit @RUN@), extracted.
 
 .. list-table::
    :header-rows: 1

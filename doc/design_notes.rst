@@ -873,5 +873,22 @@ slow_hot, code 0) and carries a third of its current, so the V1 load
 current differs from the trim current until the loop settles. A single
 44 uA tail under a plain pair keeps that current constant, but Newton then
 failed again at slow_hot, code 0, itune 105 uA (scratch copy of the power-up
-and operating point), so it was taken back before ``startup`` finished. The
-other corners have not been run.
+and operating point), so it was taken back before ``startup`` finished. In
+the clean-clone CI run of commit 108ce27 the settling takes 207 to 744 ns
+over the five corners.
+
+7.6 VCE in ``iref_first`` raised by the loop (open)
+---------------------------------------------------
+With the loop in, ``vce`` at fast_cold gave 1.89 V in ``iref_first`` (OTA11's
+VO pairs, xo11.xb2.xq2, 2.43 us), 1.62 V at tt and 1.65 V at fast_hot, in the
+clean-clone CI run of commit 108ce27. The same two scenarios at fast_cold
+on a copy of the cells without the loop gave 1.08 V in ``iref_first`` and
+1.69 V in ``itune_first`` (``vce`` with ``--scenarios``, schematic with the
+core extracted). While iref flows and itune does not, the loop is biased
+but no OTA tail is: its integrator rails, the trim pair steers all of one
+tail to one side, and the PMOS return of the other side drives about 22 uA
+into a V1 side that only its 200 kOhm rest resistor holds, so V1 runs
+towards vdd above a VO that rests near 1.6 V. A trim current that follows
+itune as well as iref (tails and returns from both lines) would remove it,
+but that was not built or run. The row ``vce_max`` was open before the loop
+and stays open with these figures.

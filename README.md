@@ -27,37 +27,37 @@ the datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on commit
-c924622 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
+@RUN@ (`signoff run signoff/boost_biquad.toml`), on the schematic with the
 drawn core `ota34_core` extracted, each the worst of the five corners with the
-corner that gives it. The supply rejection is the worst of 20 fixed-seed
-mismatch samples at tt. Section 4 of the datasheet gives least, tt and
-greatest of every figure (`doc/characteristics.rst`, written from that run
+corner that gives it. The supply rejection and the output offset are the
+worst of 20 fixed-seed mismatch samples at tt. Section 4 of the datasheet gives
+least, tt and greatest of every figure (`doc/characteristics.rst`, written from that run
 by `doc/tables.py`).
 
 | figure | worst | corner | limit |
 |---|---|---|---|
-| pole frequency error after trim | 0.42 % | slow_cold | at most 5 % |
-| top-code boost | 12.37 dB | slow_hot | at least 12 dB |
+| pole frequency error after trim | 0.46 % | slow_cold | at most 5 % |
+| top-code boost | 12.31 dB | slow_hot | at least 12 dB |
 | smallest boost step | 1.00 dB | slow_hot | at least 0.01 dB |
-| largest boost error, eight codes | 0.43 dB (0.12 dB at tt) | fast_cold | 1 dB at tt, 1.5 dB |
+| largest boost error, eight codes | 0.36 dB (0.11 dB at tt) | slow_hot | 1 dB at tt, 1.5 dB |
 | phase spread at 400 MHz, code 7 against 0 | 6.4 deg | slow_cold | at most 10 deg |
-| THD, 200 mVppd at 50 MHz, code 7 | -49.0 dBc | fast_cold | at most -36 dBc |
-| supply rejection at 100 MHz, worst code | 61.9 dB | tt, sample 11 | at least 35 dB |
-| supply power, code 7 | 9.69 mW | tt | at most 25 mW |
+| THD, 200 mVppd at 50 MHz, code 7 | -49.2 dBc | fast_cold | at most -36 dBc |
+| supply rejection at 100 MHz, worst code | 61.2 dB | tt, sample 11 | at least 35 dB |
+| differential output offset, code 7 | 0.26 mV (0.16 mV rms) | tt, sample 15 | at most 1 mV |
+| supply power, code 7 | 9.93 mW | tt | at most 25 mW |
 | least CMFB phase margin | 62.2 deg | fast_cold | at least 50 deg |
-| common-mode settling after power-up | 101 ns | tt | at most 2000 ns |
-| model against transistors, boost over eight codes | 0.027 dB | tt | at most 1 dB |
-| output noise, 10 MHz to 1 GHz (stretch, estimate from .noise) | 404 uV rms | fast_hot | at most 1500 uV rms |
-| eye opening on the model (stretch) | 94.5 % | tt | at least 60 % |
-| largest VCE, stress scenarios | 1.81 V (missed) | slow_hot | at most 1.5 V |
+| common-mode settling after power-up | 744 ns | slow_cold | at most 2000 ns |
+| model against transistors, boost over eight codes | 0.007 dB | tt | at most 1 dB |
+| output noise, 10 MHz to 1 GHz (stretch, estimate from .noise) | 402 uV rms | fast_hot | at most 1500 uV rms |
+| eye opening on the model (stretch) | 94.2 % | fast_cold | at least 60 % |
+| largest VCE, stress scenarios | 1.89 V (missed) | slow_hot | at most 1.5 V |
 
-The drawn core `ota34_core` passes `signoff run signoff/ota34_core.toml` on
-its extraction in the same run: no DRC violation, LVS match, 9163 um2. What
-is not met is listed, with its reason, in `signoff/pending`, which CI prints.
-`.ci/run` on a clean clone of c924622 took 2791 s (46.5 minutes) on 8 cores
-with nothing else running; the boost biquad's 20 mismatch samples and its
-transient benches take most of it. That is above the 30 minutes that CI aims
-at (see `signoff/pending`).
+Input-referred through the gain at 1 MHz (-21.3 dB at tt) the output offset
+is 1.8 mV rms and 3.1 mV worst. The drawn core `ota34_core` passes
+`signoff run signoff/ota34_core.toml` on its extraction in the same run: no
+DRC violation, LVS match, 9163 um2. What is not met is listed, with its
+reason, in `signoff/pending`, which CI prints. `.ci/run` on a clean clone of
+@RUN@ took @TIME@ on 8 cores with nothing else running.
 
 ## Tools
 
