@@ -283,7 +283,9 @@ groups share one centroid. C2 is four units in v2p, v2n, v2n, v2p order. The
 extracted wiring adds 92 fF to each VO side and 45 fF to each V2 side (an
 extraction of an earlier session, before the tails were labelled). The
 next table gives the results of ``signoff run signoff/ota34_core.toml``
-(the clean-clone CI run of commit @RUN@), extracted.
+(the clean-clone CI run of commit c924622), extracted. In the clean-clone
+run of commit 108ce27 the DRC and LVS results were the same, and the core
+bench gave no value because it did not yet include the offset loop's cell.
 
 .. list-table::
    :header-rows: 1

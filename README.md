@@ -27,7 +27,7 @@ the datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on commit
-@RUN@ (`signoff run signoff/boost_biquad.toml`), on the schematic with the
+108ce27 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
 drawn core `ota34_core` extracted, each the worst of the five corners with the
 corner that gives it. The supply rejection and the output offset are the
 worst of 20 fixed-seed mismatch samples at tt. Section 4 of the datasheet gives
@@ -53,11 +53,13 @@ by `doc/tables.py`).
 | largest VCE, stress scenarios | 1.89 V (missed) | slow_hot | at most 1.5 V |
 
 Input-referred through the gain at 1 MHz (-21.3 dB at tt) the output offset
-is 1.8 mV rms and 3.1 mV worst. The drawn core `ota34_core` passes
-`signoff run signoff/ota34_core.toml` on its extraction in the same run: no
-DRC violation, LVS match, 9163 um2. What is not met is listed, with its
+is 1.8 mV rms and 3.1 mV worst. In the same run the drawn core `ota34_core` had no DRC violation and its
+LVS matched (9163 um2), but `signoff run signoff/ota34_core.toml` failed,
+because its core bench did not yet include the offset loop's cell; the next
+commit adds it, and its `core` bench at tt gave a 72.6 deg phase margin
+(`signoff sim`, extracted). What is not met is listed, with its
 reason, in `signoff/pending`, which CI prints. `.ci/run` on a clean clone of
-@RUN@ took @TIME@ on 8 cores with nothing else running.
+108ce27 took 1644 s (27.4 minutes) on 8 cores with nothing else running.
 
 ## Tools
 
