@@ -59,7 +59,10 @@ because its core bench did not yet include the offset loop's cell; the next
 commit adds it, and its `core` bench at tt gave a 72.6 deg phase margin
 (`signoff sim`, extracted). What is not met is listed, with its
 reason, in `signoff/pending`, which CI prints. `.ci/run` on a clean clone of
-108ce27 took 1644 s (27.4 minutes) on 8 cores with nothing else running.
+108ce27 took 1644 s (27.4 minutes) on 8 cores with nothing else running. The clean-clone run of the following commit, 32fe0c6,
+which adds the offset loop's cell to the core bench, was green in 1913 s
+(31.9 minutes, above the 30 minutes that CI aims at), with the same
+verdicts except `ota34_core`, which passed.
 
 ## Tools
 
