@@ -10,7 +10,7 @@
 .subckt biquad_open inp inn outp outn b0 b1 b2 itune iref vdd vss inj1 inj2 inj3
 .param open1=0 open2=0 open3=0
 xcore inp inn outp outn b0 b1 b2 itune iref vdd vss
-+     v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son  biquad_core
++     v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son vtn vpb vcm vcas vnb  biquad_core
 l1p   v1p s1p {1e-12 + open1 * 1e3}
 l1n   v1n s1n {1e-12 + open1 * 1e3}
 l2p   v2p s2p {1e-12 + open2 * 1e3}

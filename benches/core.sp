@@ -20,7 +20,7 @@
 .subckt biquad_open inp inn outp outn b0 b1 b2 itune iref vdd vss inj
 .param open=0
 xcore inp inn outp outn b0 b1 b2 itune iref vdd vss
-+     v1p v1n v1p v1n v2p v2n v2p v2n vop von sop son  biquad_core
++     v1p v1n v1p v1n v2p v2n v2p v2n vop von sop son vtn vpb vcm vcas vnb  biquad_core
 lop   vop sop {1e-12 + open * 1e3}
 lon   von son {1e-12 + open * 1e3}
 cop   inj sop {1e-18 + open}

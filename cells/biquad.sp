@@ -9,13 +9,14 @@
 
 .subckt biquad inp inn outp outn b0 b1 b2 itune iref vdd vss
 xcore  inp inn outp outn b0 b1 b2 itune iref vdd vss
-+      v1p v1n v1p v1n v2p v2n v2p v2n vop von vop von  biquad_core
++      v1p v1n v1p v1n v2p v2n v2p v2n vop von vop von vtn vpb vcm vcas vnb  biquad_core
 .ends biquad
 
 * The common-mode sense inputs are ports of the core, so that a testbench can
 * open each common-mode loop at its sense input with the operating point kept.
+* The bias lines are ports too, for the tuning master, which shares them.
 .subckt biquad_core inp inn outp outn b0 b1 b2 itune iref vdd vss
-+      v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son
++      v1p v1n s1p s1n v2p v2n s2p s2n vop von sop son vtn vpb vcm vcas vnb
 * bias and code
 xbias  itune iref vtn vpb vcm vcas vnb vrest vdd vss  bias
 xcode  b0 b1 b2 t0 t1 t2 c0 c1 c2 vnb vdd vss  code_in

@@ -300,3 +300,88 @@ listed in the next table.
        steps from those states, shorter transient steps (design notes 1.10
        and 1.11).
      - the time of ``.ci/run`` recorded in the README
+
+4. Review of the automatic tuning plan
+======================================
+
+Architecture section 13 adds a master-slave tuning loop. Its plan was worked
+by hand with a describing function of the unit pair, a state model of the
+master and a behavioural model of the loop logic, and the fixes are folded
+into that section. The findings are listed in the next table, with the run
+that covers each; a row whose run is not built yet is open in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the pairs' own limiting setting the amplitude, the master runs
+       at its large-signal Gm, near 150 mV at every corner, and f_m falls
+       to 0.63, 0.88 and 0.99 of gm/(2 pi 4C) at fast_cold, tt and
+       slow_hot.
+     - serious
+     - The amplitude is regulated near 20 mV peak by a peak detector on the
+       tail of a small cross-coupled pair.
+     - the ``master`` bench at every corner; open (tuning_master)
+   * - T2
+     - A 0.8 uA step at fast_cold moves the count by 3.5 of 230, wider than
+       the dead band of one count, so 18 % of offsets never lock.
+     - serious
+     - A 9-bit DAC of 0.4 uA steps (1.7 counts at the lowest trim).
+     - the logic testbench, target swept over one whole DAC step
+       (``fll_tb``); the DAC's own bench, open (tuning_dac)
+   * - T3
+     - The f0 budget booked half the ratio span and no master-side item.
+     - serious
+     - Master nodes as replicas of V1 and V2, the ratio measured on
+       transistors at every corner, the locked f0 itself as the gate.
+     - the closed loop at every corner; open (tuning_closed_loop)
+   * - T4
+     - The logic kept counting with tune_auto at 0 and the code had no
+       ends, so it walked to an end with locked asserted and a stopped
+       master hung the handshake.
+     - serious
+     - Reset while tune_auto is 0, a fresh search on its rise, a saturating
+       code, locked falling outside four counts, a handshake that times out
+       in the refclk domain.
+     - the logic testbench cases (``fll_tb``)
+   * - T5
+     - Lock took 21 to 25 us of transient a corner, 28 to 66 times the
+       longest transient of CI.
+     - serious
+     - Short windows for the upper search bits; a 2 us slice at tt timed
+       first; the closed loop in CI only if it fits.
+     - the timed slice; open (tuning_closed_loop)
+   * - T6
+     - An 8-bit counter wrapped at the first search step at fast_cold.
+     - minor
+     - A 10-bit saturating counter.
+     - the logic testbench (``fll_tb``)
+   * - T7
+     - With refclk stopped the code froze and locked stayed asserted.
+     - minor
+     - A watchdog clocked by mclk.
+     - the logic testbench (``fll_tb``)
+   * - T8
+     - The master starts from roundoff only, since devices are silent in
+       ngspice and the ramp is symmetric.
+     - minor
+     - A one-shot asymmetric start current at rstn rising.
+     - the start-up time of the ``master`` bench at every corner; open
+       (tuning_master)
+   * - T9
+     - The spur limit was referred to a full-scale output with A = 0.15.
+     - minor
+     - 190 uVppd at the differential output.
+     - the spur bench; open (tuning_closed_loop)
+   * - T10
+     - A 3 sigma figure from 20 samples understates sigma.
+     - minor
+     - 3 x 1.37 x s.
+     - the mismatch run of master and slave; open (tuning_closed_loop)

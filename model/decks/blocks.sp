@@ -17,7 +17,7 @@
 +     t11p t11n t22ap t22an t22bp t22bn t34p t34n
 .param open=0 inject1=0 inject2=0 injecto=0
 xcore inp inn outp outn b0 b1 b2 itune iref vdd vss
-+     v1p v1n v1p v1n v2p v2n v2p v2n vop von vop von
++     v1p v1n v1p v1n v2p v2n v2p v2n vop von vop von vtn vpb vcm vcas vnb
 +     o11p o11n a22p a22n o22p o22n a34p a34n  biquad_core_open
 
 * loop breakers
