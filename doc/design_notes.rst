@@ -892,3 +892,40 @@ towards vdd above a VO that rests near 1.6 V. A trim current that follows
 itune as well as iref (tails and returns from both lines) would remove it,
 but that was not built or run. The row ``vce_max`` was open before the loop
 and stays open with these figures.
+
+8. Tuning logic
+===============
+
+8.1 Lock slower than the plan
+-----------------------------
+A plain binary search, six bits on 32-cycle windows and three on 256-cycle
+windows, locked in 20 to 85 us in the testbench's master model, because one
+short window resolves only about 3.5 % and an upper bit set wrongly is then
+walked back one code a window. A short count within one count of the scaled
+target is now measured again over 256 cycles, and the search stops at the
+first long count inside the dead band, which counts as the first of the two
+in-band windows. The worst lock is 13.0 us from reset release (search done
+by 10.9 us), about 5 us at the tt-like master (``fll_tb``, RTL, commit
+396d147), against the about 8 us of architecture section 13. It stays open
+in ``signoff/pending`` (fll_lock_time).
+
+8.2 Master corners of the testbench
+-----------------------------------
+With 910 Ohm of degeneration and the tt lock at code 127, a master 40 %
+slower than tt needs more than code 511. The testbench takes the fast-like
+master 40 % faster (lock near code 60) and the slow-like one 25 % slower
+(code 420), and uses the 40 % slower master as the case above the top code,
+where the code rests at 511 with locked low. Near the top codes one count
+spans several codes, so a lock there is accepted when the final code's
+model count is within 1.25 counts of the target.
+
+8.3 Cell models in Icarus, and d_cosim bridges
+----------------------------------------------
+The kit's standard-cell Verilog does not compile in Icarus as shipped
+(``ifnone`` on edge paths), and its flip-flops read the delayed nets of
+``$setuphold``. ``rtl/icarus_cells.sh`` writes a copy under build/ without
+the specify blocks and with each delayed net tied to its pin, so the reset
+test on the routed netlist checks function only, not timing. Under d_cosim
+with Icarus the vectors map top bit first, and an ``adc_bridge`` with an
+unknown band between in_low and in_high gives Icarus two rising edges a
+clock edge (0 to x and x to 1), so the bridge takes in_low equal to in_high.
