@@ -214,6 +214,74 @@ degrees of margin, and two RC sections on each trim gate keep its supply
 ripple out of V1 at 100 MHz. The offset after the loop is given in
 section 4.
 
+3.6 Tuning logic
+----------------
+
+The itune pin is the only tuning mode of this release. The master-slave
+loop of automatic tuning is under construction: its logic (``tune_fll`` in
+``rtl/``) is built and signed off on its own, while the master oscillator,
+the prescaler and the tune DAC are not yet part of the product
+(``signoff/pending``). The logic counts mclk, the master divided by four,
+over windows of refclk (125 MHz) and searches a 9-bit DAC code, then tracks
+one step a 256-cycle window with a dead band of one count. Its ports are
+listed in the next table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - refclk
+     - input
+     - 125 MHz reference, 1.2 V CMOS
+   * - mclk
+     - input
+     - master frequency over four, from the prescaler
+   * - rstn
+     - input
+     - low resets the logic
+   * - tune_auto
+     - input
+     - 0 holds the logic in reset, a rise starts a fresh search
+   * - code[8:0]
+     - output
+     - DAC code, saturating at 0 and 511
+   * - locked
+     - output
+     - asserted after two windows inside the dead band, cleared outside
+       four counts or when refclk stops
+
+Its results are given in the next table (``signoff sim`` of ``fll_tb`` and
+``fll_flow`` on commit 396d147; RTL and routed netlist).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Run
+   * - failed checks of 254
+     - 0
+     - ``fll_tb``, RTL
+   * - worst lock time from reset release
+     - 13.0 us
+     - ``fll_tb``, RTL, master model
+   * - outputs unknown after reset
+     - 0
+     - ``fll_tb`` RTL and ``fll_flow`` routed netlist
+   * - routing violations
+     - 0
+     - ``fll_flow``
+   * - worst setup and hold slack, slow and fast, 5 % derate
+     - 1.25 ns, 0.12 ns
+     - ``fll_flow``, routed
+   * - cells, area
+     - 483, 7738 um2
+     - ``fll_flow``, routed
+
 4. Electrical characteristics
 =============================
 
