@@ -18,6 +18,13 @@ It runs from 2.5 V (2.25 to 2.75 V) over -20 to 85 C, beside the SerDes logic.
     offset loop: outp - outn -> integrator -> trim current into V1 (low corner 2.6 to 8.4 kHz)
     bias: itune -> every gm unit and load;  iref -> vcm (VBE + 0.6 V), buffer, code receiver
 
+The automatic tuning of the architecture's section 13 is under
+construction. Its logic, `rtl/tune_fll.sv`, is built, with a self-checking
+Icarus testbench, a reset test and a routed flow script (benches `fll_tb`
+and `fll_flow`). The master oscillator, the prescaler and the tune DAC are
+not built yet, so the itune pin is the product's only tuning mode
+(`signoff/pending`).
+
 Every gm is a count of one replica unit (an npn13G2 pair with rppd
 degeneration, R = 0.91 kOhm), so every ratio tracks
 process, temperature and itune. The cells are in `cells/`, one subcircuit a
@@ -62,12 +69,19 @@ reason, in `signoff/pending`, which CI prints. `.ci/run` on a clean clone of
 108ce27 took 1644 s (27.4 minutes) on 8 cores with nothing else running. The clean-clone run of the following commit, 32fe0c6,
 which adds the offset loop's cell to the core bench, was green in 1913 s
 (31.9 minutes, above the 30 minutes that CI aims at), with the same
-verdicts except `ota34_core`, which passed.
+verdicts except `ota34_core`, which passed. The clean-clone run of e9bf18a,
+which adds the tuning logic's benches and fault, was green (rc 0):
+`boost_biquad` SIGNOFF OPEN (22 of 23 rows, `vce_max` pending; 3 of 3 faults
+caught, the logic's among them) and `ota34_core` SIGNOFF PASS. It took
+2554 s on 8 cores shared with other simulations (load 8 to 11), with 13,130 s
+of CPU in its own processes.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the chip
 machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+The tuning logic in `rtl/` needs Icarus Verilog, Yosys and OpenROAD with its
+stock flow under `$FLOW_HOME` (default `/opt/orfs/flow`).
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Python 3
 with numpy, scipy and pytest runs the measurements, the model and their tests, and
 matplotlib draws the datasheet plots. `make venv` installs them from
