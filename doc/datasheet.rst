@@ -253,8 +253,11 @@ listed in the next table.
      - asserted after two windows inside the dead band, cleared outside
        four counts or when refclk stops
 
-Its results are given in the next table (``signoff sim`` of ``fll_tb`` and
-``fll_flow`` on commit 396d147; RTL and routed netlist).
+Its results are given in the next table, from the clean-clone run of
+``.ci/run`` on commit e9bf18a (``signoff run signoff/boost_biquad.toml``,
+2554 s on a shared machine), at RTL with a model of the master and on the
+routed netlist. With the planted fault ``fll_compare_swapped.patch`` the
+same run counted 44 failed checks.
 
 .. list-table::
    :header-rows: 1

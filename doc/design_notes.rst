@@ -906,7 +906,7 @@ target is now measured again over 256 cycles, and the search stops at the
 first long count inside the dead band, which counts as the first of the two
 in-band windows. The worst lock is 13.0 us from reset release (search done
 by 10.9 us), about 5 us at the tt-like master (``fll_tb``, RTL, commit
-396d147), against the about 8 us of architecture section 13. It stays open
+396d147 and the clean-clone run of e9bf18a), against the about 8 us of architecture section 13. It stays open
 in ``signoff/pending`` (fll_lock_time).
 
 8.2 Master corners of the testbench
