@@ -7,7 +7,8 @@ jinboostbiquad: programmable-boost equalizer datasheet
 
 The equalizer is a fully balanced g_m-C biquad with current injection. Three
 double-input OTAs (OTA11, OTA22, OTA34) and the grounded capacitors C1 and C2
-set two poles with Q = 1 at f0 = 400 MHz. A boost OTA injects a current
+set the -90 degree frequency of code 0 at f0 = 400 MHz, with Q = 1 as the
+gain there over the DC gain. A boost OTA injects a current
 proportional to the input into the output node VO, which adds -K s^2 to the
 numerator:
 
@@ -189,8 +190,9 @@ a vdd divider at 0.58 vdd, so no collector floats towards vdd.
 Each output is an npn emitter follower whose collector is fed through an hv
 NMOS cascode with a ground-referenced gate, so the followers stay below
 1.5 V of VCE in steady state. During a power-up other pairs still exceed it
-(row ``vce_max``, open, section 4). An active clamp holds each VO side within
-about VCM +- 0.2 V.
+(row ``vce_max``, open, section 4). An active clamp sits on each VO side. It
+does not hold VO near VCM on a 400 MHz overload, so the input must stay
+within full scale (section 8.2).
 
 3.5 Output offset loop
 ----------------------
@@ -535,7 +537,9 @@ changes and their reasons are listed in the next table.
    * - vcm from one VBE plus an rppd drop
      - no self-biased core, and tail headroom that follows VBE
    * - VO clamp
-     - bounds VO and VCE on overload
+     - added against VO running to a rail on overload at A = 0.3 (review R2),
+       before A was halved; it does not bound VO on a 400 MHz overload
+       (section 3.4)
    * - output offset loop into V1
      - the npn13G2 followers and VO pairs leave several millivolts of
        offset, against 9 mV of full-scale output

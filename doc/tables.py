@@ -38,7 +38,8 @@ class Row:
 
 
 EVERY_CORNER = [
-    Row("pole frequency error after trim (%)", "ac", "f0_err_pct", "max", "5 % at most", 3),
+    Row("-90 degree frequency at code 0, error after trim (%)", "ac", "f0_err_pct", "max",
+        "5 % at most", 3),
     Row("top-code boost (dB)", "ac", "boost_top_db", "min", "12 dB at least", 2),
     Row("smallest boost step (dB)", "ac", "boost_min_step_db", "min", "0.01 dB at least", 2),
     Row("boost steps against the transfer function (dB)", "ac", "boost_err_max_db", "max",

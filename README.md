@@ -2,8 +2,10 @@
 
 A programmable-boost continuous-time equalizer for the receive path of a
 1.25 Gb/s optical-link transceiver on IHP SG13G2. It is a fully balanced
-g_m-C boost biquad with current injection: f0 = 400 MHz, Q = 1, and a boost
-of 0 to 12.7 dB at f0 in eight codes, with the phase at f0 left unchanged.
+g_m-C boost biquad with current injection: f0 = 400 MHz (the -90 degree
+frequency at code 0, where H(s) holds; datasheet section 1), Q = 1, and a
+boost of 0 to 12.7 dB at f0 in eight codes, with the phase at f0 left
+unchanged.
 It runs from 2.5 V (2.25 to 2.75 V) over -20 to 85 C, beside the SerDes logic.
 
     H(s) = (A w0^2 - K s^2) / (s^2 + s w0 + w0^2),   w0 = gm / C
@@ -43,7 +45,7 @@ by `doc/tables.py`).
 
 | figure | worst | corner | limit |
 |---|---|---|---|
-| pole frequency error after trim | 0.46 % | slow_cold | at most 5 % |
+| -90 degree frequency at code 0, error after trim | 0.46 % | slow_cold | at most 5 % |
 | top-code boost | 12.31 dB | slow_hot | at least 12 dB |
 | smallest boost step | 1.00 dB | slow_hot | at least 0.01 dB |
 | largest boost error, eight codes | 0.36 dB (0.11 dB at tt) | slow_hot | 1 dB at tt, 1.5 dB |
