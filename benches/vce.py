@@ -33,7 +33,7 @@ SIGNAL_PEAK      = 0.05         # V per side, 200 mVppd
 SOURCE_OHMS      = 50
 SUPPLY_OHMS      = 1
 CODE_OHMS        = 1e3
-SHUNT_OHMS       = 1e6
+SHUNT_OHMS       = 100e6        # Ohm, each bias pin to ground
 OUTPUT_LOAD      = 100e-15      # F per side
 EDGE             = 100e-12      # s
 IREF             = 50e-6        # A
@@ -42,7 +42,7 @@ SUPPLY_RAMP      = 100e-9       # s
 SLOW_RAMPS       = {"ramp_1us": 1e-6, "ramp_10us": 10e-6}   # s
 RAMP_SETTLE      = 1e-6         # s, run on after a slow ramp ends
 RAMP_STEPS       = 1000         # largest step of a slow ramp is its length over this,
-RAMP_STEP_MAX    = 2e-9         # s, and at most this
+RAMP_STEP_MAX    = 1e-9         # s, and at most this
 BIAS_RAMP        = 100e-9       # s
 SETTLE           = 500e-9       # s, power-up before a signal scenario (start-up settles within 100 ns of the ramp)
 
@@ -328,8 +328,8 @@ def scenarios(vdd, vdig, itune):
 
     # Slow supply ramps: the step follows the ramp, and the run stops once the
     # circuit has settled after it. At slow_hot the nodes ring for about 1 us
-    # near 1.3 V of supply, and with 5 ns steps the run stopped there on a
-    # timestep too small, with or without the collector clamps.
+    # near 1.3 V of supply, and with 2 ns steps the 10 us ramp can stop there
+    # on a timestep too small.
     for name, length in SLOW_RAMPS.items():
         level = pwl(0, 0, length, VCM)
         table[name] = dict(steady, supply=pwl(0, 0, length, vdd), inp=level, inn=level,
@@ -339,6 +339,8 @@ def scenarios(vdd, vdig, itune):
 
 
 def deck(name, stimulus, files, temp, nodes, raw):
+    # The pin shunts return to ground. From the supply they would feed a pin
+    # whose current a scenario holds off.
     lines = [
         f"* vce bench, scenario {name}",
         *(f".include {path}" for path in files),
@@ -358,9 +360,9 @@ def deck(name, stimulus, files, temp, nodes, raw):
         "",
         "* bias currents",
         f"iitune vsup itune {stimulus['itune']}",
-        f"ritune vsup itune {SHUNT_OHMS:.6g}",
+        f"ritune itune 0 {SHUNT_OHMS:.6g}",
         f"iiref vsup iref {stimulus['iref']}",
-        f"riref vsup iref {SHUNT_OHMS:.6g}",
+        f"riref iref 0 {SHUNT_OHMS:.6g}",
         "",
         "* inputs, level and signal",
         f"vinp sourcep 0 {stimulus['inp']}",

@@ -744,6 +744,28 @@ With all three loops opened at once the V1 loop gain rose from -0.3 dB at
 10 kHz to +19 dB at 1 MHz, because the other two open loops coupled back into
 V1. The bench now opens one loop at a time and keeps the others closed.
 
+6.2 Absent bias currents fed from the supply
+--------------------------------------------
+``benches/vce.py`` placed 1 MOhm beside each bias current source, from the
+held supply to the itune and iref pins. While a scenario held a current
+off, that resistor still drove about 2 uA into its pin, so ``late_bias``,
+``itune_first`` and ``iref_first`` never saw an absent current. The worst
+VCE at tt was 1.62 V in ``iref_first`` (clean-clone CI run of 108ce27) and
+is 2.13 V without the feed (``vce``, tt). The shunts now return each pin
+to ground through 100 MOhm, which takes about 10 nA from a pin at 1 V.
+The VCE figures of 4.1 were taken with the feed.
+
+6.3 Timestep too small in the 10 us ramp at slow_hot
+----------------------------------------------------
+With the shunts to ground, the 10 us supply ramp at slow_hot stopped on a
+timestep too small at 6.13 us, with the supply near 1.38 V, in the vcm
+diode of the bias cell, and it did so again with 10 MOhm shunts. The same
+deck ran to the end with 2 ns steps and 1 MOhm shunts, and with 1 ns steps
+and 100 MOhm shunts (copies of the deck, one run each). The nodes ring near
+that supply level (4.1), so the largest step of a slow ramp is now 1 ns,
+which makes the 10 us ramp about 210 s of CPU at slow_hot and about 105 s at
+the other corners.
+
 7. Output offset
 ================
 
@@ -877,21 +899,24 @@ and operating point), so it was taken back before ``startup`` finished. In
 the clean-clone CI run of commit 108ce27 the settling takes 207 to 744 ns
 over the five corners.
 
-7.6 VCE in ``iref_first`` raised by the loop (open)
----------------------------------------------------
-With the loop in, ``vce`` at fast_cold gave 1.89 V in ``iref_first`` (OTA11's
-VO pairs, xo11.xb2.xq2, 2.43 us), 1.62 V at tt and 1.65 V at fast_hot, in the
-clean-clone CI run of commit 108ce27. The same two scenarios at fast_cold
-on a copy of the cells without the loop gave 1.08 V in ``iref_first`` and
-1.69 V in ``itune_first`` (``vce`` with ``--scenarios``, schematic with the
-core extracted). While iref flows and itune does not, the loop is biased
-but no OTA tail is: its integrator rails, the trim pair steers all of one
-tail to one side, and the PMOS return of the other side drives about 22 uA
-into a V1 side that only its 200 kOhm rest resistor holds, so V1 runs
-towards vdd above a VO that rests near 1.6 V. A trim current that follows
-itune as well as iref (tails and returns from both lines) would remove it,
-but that was not built or run. The row ``vce_max`` was open before the loop
-and stays open with these figures.
+7.6 VCE while only iref flows (open)
+------------------------------------
+``vce`` gives 2.22 V at fast_cold in ``late_bias`` (OTA11's VO pairs,
+xo11.xb1.xq1, 106 ns after both currents start), and in ``iref_first``
+2.13 V at tt, 2.09 V at fast_hot, 1.99 V at slow_hot and 1.87 V at
+slow_cold, each in OTA11's VO pairs within 80 ns of itune's arrival (``vce``
+with ``signoff sim`` at each corner, schematic with the core extracted,
+itune at the corner's trim). In ``late_bias`` at fast_cold both V1 sides
+reach 2.15 V while VO is still at 0.83 V, the pattern of 4.1. In
+``iref_first`` the loop is biased while no OTA tail is. Its integrator
+rails, the trim pair steers all of one tail to one side, and the PMOS
+return of the other side pulls that V1 side towards vdd (2.38 V at tt
+against 0.78 V on the other side, with VO near 1.46 V). When itune
+arrives, OTA11's VO pairs take the difference. A trim current that follows
+itune as well as iref (tails and returns from both lines) would remove this
+share, but that was not built or run. The loop's share was measured only
+with the bench of 6.2, which fed the absent current (1.89 V with the loop
+against 1.08 V without it, fast_cold, ``iref_first``).
 
 8. Tuning logic
 ===============

@@ -101,8 +101,7 @@ the next table, with the fix taken and the test or run that covers it.
      - serious
      - First weak NMOS pull-downs held on until both currents flow; they
        forward-biased junctions (R10) and were replaced by 200 kOhm rest
-       resistors to a vdd divider. Still open at 1.84 V (slow_hot, core
-       extracted).
+       resistors to a vdd divider. Still open (``signoff/pending``).
      - ``vce`` scenarios ``late_bias``, ``itune_first``, ``iref_first``;
        ``startup`` with both orders
 
@@ -300,6 +299,12 @@ listed in the next table.
        steps from those states, shorter transient steps (design notes 1.10
        and 1.11).
      - the time of ``.ci/run`` recorded in the README
+   * - R16
+     - ``vce`` fed about 2 uA into a bias pin held off: 1.62 V at tt, 2.13 V
+       without the feed.
+     - serious
+     - Pin shunts returned to ground (design notes 6.2).
+     - ``tests/test_vce.py``; ``vce`` at every corner
 
 4. Review of the automatic tuning plan
 ======================================

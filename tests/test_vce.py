@@ -221,24 +221,29 @@ def test_bench_stimuli(bench):
     figures(result)
     rows = table(Path(bench["SIGNOFF_DIR"]))
 
-    shunt = 1 / 10e3 + 1 / 1e6
-    steady = {"xdut.xsupply.xq": 2.75,
-              "xdut.xtune.xq": (80e-6 + 2.75 / 1e6) / shunt,
-              "xdut.xref.xq": (50e-6 + 2.75 / 1e6) / shunt,
+    shunt = 1 / 10e3 + 1 / 100e6
+    tune, ref = 80e-6 / shunt, 50e-6 / shunt
+    steady = {"xdut.xsupply.xq": 2.75, "xdut.xtune.xq": tune, "xdut.xref.xq": ref,
               "xdut.xcode.xq": 1.32 / 2}
     signal = {"ramp": False, "late_bias": False, "itune_first": False,
               "iref_first": False, "code_step": True, "hf400": True,
               "ramp_1us": False, "ramp_10us": False}
+
+    # both currents are held off for the first 2 us of the late scenarios, and
+    # a pin without current sits at ground, so a device from vdd reads 2.75 V
+    late = {"late_bias", "itune_first", "iref_first"}
     for scenario, driven in signal.items():
         expected = dict(steady)
         expected["xdut.xdiff.xq"] = 0.1 if driven else 0.0
         expected["xdut.xinput.xq"] = 1.45 + (0.05 if driven else 0.0)
+        expected["xdut.xtuneoff.xq"] = 2.75 - (0 if scenario in late else tune)
+        expected["xdut.xrefoff.xq"] = 2.75 - (0 if scenario in late else ref)
         for device, value in expected.items():
             assert rows[device][scenario] == pytest.approx(value, abs=1e-3), (device, scenario)
 
 
 @pytest.mark.parametrize("name, length, step", [("ramp_1us", 1e-6, 1e-9),
-                                               ("ramp_10us", 10e-6, 2e-9)])
+                                               ("ramp_10us", 10e-6, 1e-9)])
 def test_slow_ramp_timing(name, length, step):
     stimulus = vce.scenarios(2.5, 1.2, 50e-6)[name]
     assert stimulus["supply"] == f"pwl(0 0 {length:g} 2.5)"

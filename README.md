@@ -59,7 +59,7 @@ by `doc/tables.py`).
 | model against transistors, boost over eight codes | 0.007 dB | tt | at most 1 dB |
 | output noise, 10 MHz to 1 GHz (stretch, estimate from .noise) | 402 uV rms | fast_hot | at most 1500 uV rms |
 | eye opening on the model (stretch) | 94.2 % | fast_cold | at least 60 % |
-| largest VCE, stress scenarios | 1.89 V (missed) | slow_hot | at most 1.5 V |
+| largest VCE, stress scenarios | 2.22 V (missed) | fast_cold, late_bias | at most 1.5 V |
 
 Input-referred through the gain at 1 MHz (-21.3 dB at tt) the output offset
 is 1.8 mV rms and 3.1 mV worst. In the same run the drawn core `ota34_core` had no DRC violation and its
