@@ -256,10 +256,10 @@ listed in the next table.
        four counts or when refclk stops
 
 Its results are given in the next table, from the clean-clone run of
-``.ci/run`` on commit e9bf18a (``signoff run signoff/boost_biquad.toml``,
-2554 s on a shared machine), at RTL with a model of the master and on the
-routed netlist. With the planted fault ``fll_compare_swapped.patch`` the
-same run counted 44 failed checks.
+``.ci/run`` on commit 4185561 (``signoff run signoff/boost_biquad.toml``),
+at RTL with a model of the master and on the routed netlist. With the
+planted fault ``fll_compare_swapped.patch`` the same run counted 44 failed
+checks.
 
 .. list-table::
    :header-rows: 1
@@ -296,10 +296,10 @@ bcs passives. Every open figure is listed in ``signoff/pending``.
 
 .. include:: characteristics.rst
 
-``doc/thd_psrr_corners.png`` shows the THD at each corner from the same run,
-beside the supply rejection of the nominal circuit (no mismatch) at each
-corner from ``make plots`` on the benches of commit c924622 (91.98 dB at
-fast_cold to 96.24 dB at slow_hot).
+``doc/thd_psrr_corners.png`` shows the THD at each corner from the clean-clone
+CI run of commit c924622, beside the supply rejection of the nominal circuit
+(no mismatch) at each corner from ``make plots`` on the benches of the same
+commit (91.98 dB at fast_cold to 96.24 dB at slow_hot).
 
 5. Power and noise
 ==================
@@ -325,7 +325,8 @@ the model's figures at tt.
 
 .. include:: model_figures.rst
 
-``doc/eye_model.png`` shows the eye (``doc/plots.py``, model at tt, same run).
+``doc/eye_model.png`` shows the eye (``doc/plots.py``, model at tt, clean-clone
+CI run of commit c924622).
 
 The next table gives the model's poles and the code-0 level above the band
 at every corner, beside the transistors' level from ``ac``, from the same

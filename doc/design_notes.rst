@@ -905,18 +905,18 @@ over the five corners.
 xo11.xb1.xq1, 106 ns after both currents start), and in ``iref_first``
 2.13 V at tt, 2.09 V at fast_hot, 1.99 V at slow_hot and 1.87 V at
 slow_cold, each in OTA11's VO pairs within 80 ns of itune's arrival (``vce``
-with ``signoff sim`` at each corner, schematic with the core extracted,
-itune at the corner's trim). In ``late_bias`` at fast_cold both V1 sides
-reach 2.15 V while VO is still at 0.83 V, the pattern of 4.1. In
+in the clean-clone CI run of commit 4185561, schematic with the core
+extracted, itune at the corner's trim). In ``late_bias`` at fast_cold both
+V1 sides reach 2.15 V while VO is still at 0.83 V, the pattern of 4.1. In
 ``iref_first`` the loop is biased while no OTA tail is. Its integrator
-rails, the trim pair steers all of one tail to one side, and the PMOS
-return of the other side pulls that V1 side towards vdd (2.38 V at tt
-against 0.78 V on the other side, with VO near 1.46 V). When itune
-arrives, OTA11's VO pairs take the difference. A trim current that follows
-itune as well as iref (tails and returns from both lines) would remove this
-share, but that was not built or run. The loop's share was measured only
-with the bench of 6.2, which fed the absent current (1.89 V with the loop
-against 1.08 V without it, fast_cold, ``iref_first``).
+rails, the trim pair steers all of one tail to one side, and the PMOS return
+of the other side pulls that V1 side towards vdd (2.38 V at tt against
+0.78 V on the other side, with VO near 1.46 V). When itune arrives, OTA11's
+VO pairs take the difference. A trim current that follows itune as well as
+iref (tails and returns from both lines) would remove this share, but that
+was not built or run. The loop's share was measured only with the bench of
+6.2, which fed the absent current (1.89 V with the loop against 1.08 V
+without it, fast_cold, ``iref_first``).
 
 8. Tuning logic
 ===============

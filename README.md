@@ -36,7 +36,7 @@ the datasheet is `doc/datasheet.rst`.
 ## Results
 
 The figures below are from the clean-clone run of `.ci/run` on commit
-108ce27 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
+4185561 (`signoff run signoff/boost_biquad.toml`), on the schematic with the
 drawn core `ota34_core` extracted, each the worst of the five corners with the
 corner that gives it. The supply rejection and the output offset are the
 worst of 20 fixed-seed mismatch samples at tt. Section 4 of the datasheet gives
@@ -62,21 +62,12 @@ by `doc/tables.py`).
 | largest VCE, stress scenarios | 2.22 V (missed) | fast_cold, late_bias | at most 1.5 V |
 
 Input-referred through the gain at 1 MHz (-21.3 dB at tt) the output offset
-is 1.8 mV rms and 3.1 mV worst. In the same run the drawn core `ota34_core` had no DRC violation and its
-LVS matched (9163 um2), but `signoff run signoff/ota34_core.toml` failed,
-because its core bench did not yet include the offset loop's cell; the next
-commit adds it, and its `core` bench at tt gave a 72.6 deg phase margin
-(`signoff sim`, extracted). What is not met is listed, with its
-reason, in `signoff/pending`, which CI prints. `.ci/run` on a clean clone of
-108ce27 took 1644 s (27.4 minutes) on 8 cores with nothing else running. The clean-clone run of the following commit, 32fe0c6,
-which adds the offset loop's cell to the core bench, was green in 1913 s
-(31.9 minutes, above the 30 minutes that CI aims at), with the same
-verdicts except `ota34_core`, which passed. The clean-clone run of e9bf18a,
-which adds the tuning logic's benches and fault, was green (rc 0):
-`boost_biquad` SIGNOFF OPEN (22 of 23 rows, `vce_max` pending; 3 of 3 faults
-caught, the logic's among them) and `ota34_core` SIGNOFF PASS. It took
-2554 s on 8 cores shared with other simulations (load 8 to 11), with 13,130 s
-of CPU in its own processes.
+is 1.8 mV rms and 3.1 mV worst. In the same run `boost_biquad` ended SIGNOFF
+OPEN (22 of 23 rows, `vce_max` missed; 3 of 3 planted faults caught) and
+`ota34_core` SIGNOFF PASS, with no DRC violation in the drawn core and its
+LVS matched (9163 um2). What is not met is listed, with its reason, in
+`signoff/pending`, which CI prints. The run took 2733 s (45.6 minutes) on
+8 cores with nothing else running, above the 30 minutes that CI aims at.
 
 ## Tools
 
