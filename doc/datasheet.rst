@@ -256,10 +256,10 @@ listed in the next table.
        four counts or when refclk stops
 
 Its results are given in the next table, from the clean-clone run of
-``.ci/run`` on commit 4185561 (``signoff run signoff/boost_biquad.toml``),
-at RTL with a model of the master and on the routed netlist. With the
-planted fault ``fll_compare_swapped.patch`` the same run counted 44 failed
-checks.
+``.ci/run`` on commit 4185561 (``signoff run signoff/boost_biquad.toml``,
+2733 s in all), at RTL with a model of the master and on the routed
+netlist. With the planted fault ``fll_compare_swapped.patch`` the same run
+counted 44 failed checks.
 
 .. list-table::
    :header-rows: 1
@@ -292,14 +292,17 @@ checks.
 
 The corners are those of the specification: tt; slow_cold and slow_hot at
 ss, 2.25 V, wcs passives, -20 and 85 C; fast_cold and fast_hot at ff, 2.75 V,
-bcs passives. Every open figure is listed in ``signoff/pending``.
+bcs passives. Every open figure is listed in ``signoff/pending``. The tables
+below come from the clean-clone run of ``.ci/run`` on commit 4185561, which
+took 2733 s on 8 cores.
 
 .. include:: characteristics.rst
 
 ``doc/thd_psrr_corners.png`` shows the THD at each corner from the clean-clone
 CI run of commit c924622, beside the supply rejection of the nominal circuit
 (no mismatch) at each corner from ``make plots`` on the benches of the same
-commit (91.98 dB at fast_cold to 96.24 dB at slow_hot).
+commit (91.98 dB at fast_cold to 96.24 dB at slow_hot), both on the
+schematic with the core extracted.
 
 5. Power and noise
 ==================

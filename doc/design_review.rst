@@ -305,6 +305,12 @@ listed in the next table.
      - serious
      - Pin shunts returned to ground (design notes 6.2).
      - ``tests/test_vce.py``; ``vce`` at every corner
+   * - R17
+     - The datasheet said the VO clamp holds each VO side within about
+       VCM +- 0.2 V, which a 400 MHz overload beyond full scale does not show.
+     - minor
+     - Claim withdrawn; the input must stay within full scale.
+     - none bounds VO on overload; ``overload`` judges the gain after it
 
 4. Review of the automatic tuning plan
 ======================================
